@@ -1,0 +1,1 @@
+"""ortus-wake measurements"""

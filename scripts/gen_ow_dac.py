@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+"""Threshold DAC schematic"""
+import pathlib
+
+XSCHEM = pathlib.Path(__file__).resolve().parent.parent / "xschem"
+HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
+PORTS = [("vdd", "iopin"), ("vss", "iopin"), ("code0", "ipin"), ("code1", "ipin"),
+         ("code2", "ipin"), ("code3", "ipin"), ("code4", "ipin"), ("trim", "ipin"),
+         ("vth", "opin"), ("vmid", "opin")]
+
+BITS = 5
+TAPS = 2 ** BITS
+UPPER_UNITS = 206
+LOWER_UNITS = 212
+BLOCK_UNITS = 25
+BLOCKS = 8
+COLUMN_UNITS = 24
+PITCH = 80
+
+UNIT = "model=res_high_po_0p69 L=3 mult=1 spiceprefix=X"
+BLOCK = "model=res_high_po_0p69 L=101.79 mult=1 spiceprefix=X"
+DIVIDER = "model=res_high_po_0p35 L=150 mult=1 spiceprefix=X"
+MOS_GEOMETRY = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
+                "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
+                "nrd=0 nrs=0 sa=0 sb=0 sd=0 spiceprefix=X")
+
+
+class Sheet:
+    """Schematic lines and running instance counters."""
+
+    def __init__(self):
+        self.lines = [HEADER]
+        self.count = {"R": 0, "M": 0, "C": 0, "l": 0}
+
+    def name(self, prefix):
+        self.count[prefix] += 1
+        return f"{prefix}{self.count[prefix]}"
+
+    def text(self, words, x, y, size=0.2):
+        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
+
+    def label(self, x, y, net, flip=False):
+        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {1 if flip else 0} "
+                          f"{{name={self.name('l')} lab={net}}}")
+
+    def wire(self, x1, y1, x2, y2):
+        self.lines.append(f"N {x1} {y1} {x2} {y2} {{lab=}}")
+
+    def resistor(self, x, y, upper, lower, attributes=UNIT):
+        """Unit resistor with labels on both ends and its body on vss."""
+        symbol = attributes.split()[0].split("=")[1]
+        self.lines.append(f"C {{sky130_fd_pr/{symbol}.sym}} {x} {y} 0 0 "
+                          f"{{name={self.name('R')} {attributes}}}")
+        if upper:
+            self.label(x, y - 30, upper, flip=True)
+        if lower:
+            self.label(x, y + 30, lower, flip=True)
+        self.label(x - 20, y, "vss")
+
+    def mos(self, kind, x, y, drain, gate, source, body, width, length, fingers=1):
+        model = {"n": "nfet_01v8", "p": "pfet_01v8", "nl": "nfet_01v8_lvt",
+                 "pl": "pfet_01v8_lvt"}[kind]
+        self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 "
+                          f"{{name={self.name('M')} L={length} W={width} nf={fingers} mult=1 "
+                          f"model={model} {MOS_GEOMETRY}}}")
+        top, bottom = (drain, source) if kind.startswith("n") else (source, drain)
+        self.label(x + 20, y - 30, top)
+        self.label(x - 20, y, gate, flip=True)
+        self.label(x + 20, y + 30, bottom)
+        self.label(x + 20, y, body)
+
+    def capacitor(self, x, y, top):
+        self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 "
+                          f"{{name={self.name('C')} model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}}")
+        self.label(x, y - 30, top, flip=True)
+        self.label(x, y + 30, "vss", flip=True)
+
+
+def chain(sheet, x, y, nets, blocks=0):
+    """Series string from nets[0] down to nets[-1], in columns joined by wires.
+
+    The first blocks elements are long resistors of BLOCK_UNITS units each.
+    """
+    columns = 0
+    for start in range(0, len(nets) - 1, COLUMN_UNITS):
+        stop = min(start + COLUMN_UNITS, len(nets) - 1)
+        column_x = x + 120 * columns
+        for index in range(start, stop):
+            row_y = y + PITCH * (index - start)
+            upper = nets[index] if index == start or nets[index] else None
+            lower = nets[index + 1] if index + 1 == stop or nets[index + 1] else None
+            sheet.resistor(column_x, row_y, upper, lower, BLOCK if index < blocks else UNIT)
+            if index + 1 < stop:
+                sheet.wire(column_x, row_y + 30, column_x, row_y + PITCH - 30)
+        columns += 1
+    return x + 120 * columns
+
+
+def segment(prefix, units, upper, lower):
+    """Node list of a long segment: BLOCKS long resistors, then units."""
+    units -= BLOCKS * (BLOCK_UNITS - 1)
+    nets = [upper] + [None] * (units - 1) + [lower]
+    for index in range(COLUMN_UNITS, units, COLUMN_UNITS):
+        nets[index] = f"{prefix}{index}"
+    return nets
+
+
+def pair(sheet, x, y, upper, lower):
+    """Half a unit as two units in parallel."""
+    sheet.resistor(x, y, upper, lower)
+    sheet.resistor(x + 120, y, upper, lower)
+
+
+def transmission_gate(sheet, x, y, left, right, on, off):
+    """Low-Vt gate, closed while on is high."""
+    sheet.mos("nl", x, y, left, on, right, "vss", 0.42, 0.15)
+    sheet.mos("pl", x, y + 100, left, off, right, "vdd", 0.42, 0.35)
+
+
+def main():
+    sheet = Sheet()
+    sheet.text("ow_dac: threshold string DAC", -1000, -500, 0.4)
+    sheet.text("generated by scripts/gen_ow_dac.py", -1000, -450)
+    sheet.text("nrd and nrs are 0: two internal nodes a device cost more run time than their 0.5 kOhm is worth", -1000, -420)
+
+    # Place ports
+    for index, (port, kind) in enumerate(PORTS):
+        sheet.lines.append(f"C {{{kind}.sym}} -1000 {index * 30 - 300} 0 0 "
+                           f"{{name=p{index + 1} lab={port}}}")
+
+    # Draw top half step
+    sheet.text("top half step: in circuit while trim is high", -700, -560)
+    pair(sheet, -700, -380, "half_top_in", "half_top")
+    sheet.mos("p", -400, -480, "half_top_in", "trim_b", "vdd", "vdd", 32, 0.15, 8)
+    sheet.mos("p", -250, -480, "half_top", "trim", "vdd", "vdd", 32, 0.15, 8)
+    sheet.text("matched switches: 32 um, 110 Ohm at ss_cold", -400, -530)
+
+    # Draw upper segment, taps and lower segment
+    x = -600
+    sheet.text("unit 0.69 x 3 um, 1.94 kOhm", x, -290)
+    sheet.text("block 0.69 x 101.79 um, 25 units at tt", x, -320)
+    sheet.text("eight blocks each side of t12 keep it at mid-rail", x, -350)
+    sheet.text("450 units, step vdd/450", x, -260)
+    sheet.text("upper segment: 206 units, eight blocks of 25", x, -230)
+    x = chain(sheet, x, -150, segment("upper", UPPER_UNITS, "half_top", f"t{TAPS - 1}"), BLOCKS)
+    sheet.text("taps t0 to t31: one unit per step", x, -230)
+    x = chain(sheet, x, -150, [f"t{k}" for k in range(TAPS - 1, -1, -1)])
+    sheet.text("lower segment: 212.5 units, eight blocks of 25", x, -230)
+    x = chain(sheet, x, -150, segment("lower", LOWER_UNITS, "t0", "half_fixed"), BLOCKS)
+    pair(sheet, x, -150, "half_fixed", "half_bottom")
+    sheet.text("half unit of the lower segment", x, -230)
+
+    # Draw bottom half step
+    pair(sheet, x, 150, "half_bottom", "half_bottom_in")
+    sheet.mos("n", x + 300, 250, "half_bottom_in", "trim_b", "vss", "vss", 8, 0.15, 2)
+    sheet.mos("n", x + 450, 250, "half_bottom", "trim", "vss", "vss", 8, 0.15, 2)
+    sheet.text("bottom half step: in circuit while trim is low", x, 60)
+    sheet.text("matched switches: 8 um, 75 Ohm at ss_cold", x + 300, 180)
+
+    # Draw input complements
+    y = 2200
+    sheet.text("input complements, minimum size", -600, y - 100)
+    for index, signal in enumerate([f"code{bit}" for bit in range(BITS)] + ["trim"]):
+        sheet.mos("p", -600 + 200 * index, y, f"{signal}_b", signal, "vdd", "vdd", 0.84, 0.15)
+        sheet.mos("n", -600 + 200 * index, y + 100, f"{signal}_b", signal, "vss", "vss", 0.42, 0.15)
+
+    # Draw selector tree, LSB first
+    y = 2600
+    sheet.text("selector: minimum low-Vt gates, under 90 kOhm each at ss_cold", -600, y - 100)
+    inputs = [f"t{k}" for k in range(TAPS)]
+    for bit in range(BITS):
+        outputs = ["vth"] if bit == BITS - 1 else [f"mux{bit + 1}_{j}" for j in range(len(inputs) // 2)]
+        for j, output in enumerate(outputs):
+            x = -600 + 200 * j
+            transmission_gate(sheet, x, y, inputs[2 * j], output, f"code{bit}_b", f"code{bit}")
+            transmission_gate(sheet, x, y + 220, inputs[2 * j + 1], output, f"code{bit}", f"code{bit}_b")
+        inputs = outputs
+        y += 500
+
+    # Draw vmid divider
+    x, y = -600, y + 100
+    sheet.text("vmid divider: two matched halves, 1.8 MOhm", x, y - 100)
+    divider = ["vdd"] + [f"divider{k}" for k in range(1, 6)] + ["vmid"] \
+        + [f"divider{k}" for k in range(6, 11)] + ["vss"]
+    for index in range(len(divider) - 1):
+        sheet.resistor(x + 120 * index, y, divider[index], divider[index + 1], DIVIDER)
+
+    # Draw decoupling
+    y += 300
+    sheet.text("vth decoupling: 5 units, 1.09 pF at low MIM", x, y - 100)
+    for index in range(5):
+        sheet.capacitor(x + 120 * index, y, "vth")
+    y += 250
+    sheet.text("vmid decoupling: 24 units, 5.2 pF at low MIM", x, y - 100)
+    for index in range(24):
+        sheet.capacitor(x + 120 * (index % 12), y + 200 * (index // 12), "vmid")
+
+    (XSCHEM / "ow_dac.sch").write_text("\n".join(sheet.lines) + "\n")
+    print(f"wrote xschem/ow_dac.sch: {sheet.count['R']} resistors, {sheet.count['M']} transistors, "
+          f"{sheet.count['C']} capacitors")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,36 @@
+* ortus-wake estimated wire loads
+
+.subckt ow_wires vss vin rd vout vth vmid strobe fire ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
++ phb0 phb1 phb2 phb3 phb4 phb5 phb6 phb7
+
+* filter input and read bus
+cvin vin vss 20f
+crd rd vss 10f
+
+* follower to comparator
+cvout vout vss 10f
+cvth vth vss 10f
+cvmid vmid vss 20f
+
+* comparator clock and decision
+cstrobe strobe vss 15f
+cfire fire vss 5f
+
+* phases, each across three paths
+cph0 ph0 vss 20f
+cph1 ph1 vss 20f
+cph2 ph2 vss 20f
+cph3 ph3 vss 20f
+cph4 ph4 vss 20f
+cph5 ph5 vss 20f
+cph6 ph6 vss 20f
+cph7 ph7 vss 20f
+cphb0 phb0 vss 20f
+cphb1 phb1 vss 20f
+cphb2 phb2 vss 20f
+cphb3 phb3 vss 20f
+cphb4 phb4 vss 20f
+cphb5 phb5 vss 20f
+cphb6 phb6 vss 20f
+cphb7 phb7 vss 20f
+.ends
