@@ -3,6 +3,11 @@ Centre gain at fc = 90 kHz and 10 kHz
 .include $ROOT/spice/ow_coil.spice
 .include $ROOT/spice/ow_bench.spice
 
+* analog core with the threshold held at code 20 by kit tie cells
+xdut vdd 0 vin vmid clk_in rst_n fire low low low high low high ow_core
+xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
+cfire fire 0 5f
+
 * timing in carrier cycles, so one deck serves both centres
 .param fc = 90k q = 10
 .param t_ramp = {2/fc} t_reset = {3/fc}

@@ -3,6 +3,16 @@ Supply current after trim at fc = 90 kHz
 .include $ROOT/spice/ow_coil.spice
 .include $ROOT/spice/ow_bench.spice
 
+* receiver, its logic outputs into their next stage
+xdut vdd 0 vin vmid clk_in rst_n wake trim_done code0 code1 code2 code3 code4 ortus_wake
+cwake wake 0 5f
+cdone trim_done 0 5f
+ccode0 code0 0 5f
+ccode1 code1 0 5f
+ccode2 code2 0 5f
+ccode3 code3 0 5f
+ccode4 code4 0 5f
+
 * timing
 .param fc = 90k q = 10
 .param t_ramp = 20u t_reset = 40u

@@ -3,19 +3,7 @@
 .include $ROOT/spice/ow_wires.spice
 
 .subckt ortus_wake vdd vss vin vmid clk_in rst_n wake trim_done code0 code1 code2 code3 code4
-
-* phases and comparator strobe
-xclockgen vdd vss clk_in rst_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
-+ phb0 phb1 phb2 phb3 phb4 phb5 phb6 phb7 strobe ow_clockgen
-
-* filter, read-out and decision
-xpaths vdd vss vin rd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
-+ phb0 phb1 phb2 phb3 phb4 phb5 phb6 phb7 ow_path_array
-xfollower vdd vss rd vout ow_follower
-xcomparator vdd vss vout vth strobe fire ow_comparator
-xdac vdd vss code0 code1 code2 code3 code4 trim vth vmid ow_dac
-xwires vss vin rd vout vth vmid strobe fire ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
-+ phb0 phb1 phb2 phb3 phb4 phb5 phb6 phb7 ow_wires
+xcore vdd vss vin vmid clk_in rst_n fire trim code0 code1 code2 code3 code4 ow_core
 
 * trim logic in Icarus
 * The vector ports map most significant bit first: din = {fire, rst_n, clk}.
@@ -39,4 +27,21 @@ xbufcode0 code0_raw vss vss vdd vdd code0 sky130_fd_sc_hd__buf_2
 
 * wake only once the trim is done
 xwakegate fire trim_done vss vss vdd vdd wake sky130_fd_sc_hd__and2_1
+.ends
+
+* Analog core without the trim logic, so that filter benches hold no XSPICE device
+.subckt ow_core vdd vss vin vmid clk_in rst_n fire trim code0 code1 code2 code3 code4
+
+* phases and comparator strobe
+xclockgen vdd vss clk_in rst_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
++ phb0 phb1 phb2 phb3 phb4 phb5 phb6 phb7 strobe ow_clockgen
+
+* filter, read-out and decision
+xpaths vdd vss vin rd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
++ phb0 phb1 phb2 phb3 phb4 phb5 phb6 phb7 ow_path_array
+xfollower vdd vss rd vout ow_follower
+xcomparator vdd vss vout vth strobe fire ow_comparator
+xdac vdd vss code0 code1 code2 code3 code4 trim vth vmid ow_dac
+xwires vss vin rd vout vth vmid strobe fire ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
++ phb0 phb1 phb2 phb3 phb4 phb5 phb6 phb7 ow_wires
 .ends

@@ -1,10 +1,7 @@
-* Receiver under test with its supply, clock and reset (bench part)
-* The including deck sets fc, t_ramp and t_reset.
+* Supply, clock and reset of the receiver under test (bench part)
+* The including deck sets fc, t_ramp and t_reset, and places xdut.
 
 .param tclk = {1/(8*fc)}
-
-* receiver
-xdut vdd 0 vin vmid clk_in rst_n wake trim_done code0 code1 code2 code3 code4 ortus_wake
 
 * supply ramp, clock and reset through their source impedances
 vsupply supply 0 pwl(0 0 {t_ramp} {vdd})
@@ -14,21 +11,13 @@ rclock clock clk_in 1k
 vreset reset 0 pwl(0 0 {t_reset} 0 {t_reset + 100n} {vdd})
 rreset reset rst_n 1k
 
-* logic outputs into their next stage
-cwake wake 0 5f
-cdone trim_done 0 5f
-ccode0 code0 0 5f
-ccode1 code1 0 5f
-ccode2 code2 0 5f
-ccode3 code3 0 5f
-ccode4 code4 0 5f
-
 .csparam fc = {fc}
 .csparam tclk = {tclk}
 .csparam t_clock = {t_ramp}
 .csparam t_reset = {t_reset}
 
-* Relax the solver a little to cut the run time of the whole receiver.
-* Keep the maximum step at tclk/56 in every deck: at tclk/20 the counter's
-* latches flipped between edges, which skipped phases.
-.option reltol=2e-3 vntol=1e-5
+* Integrate with gear at trtol 1 and keep the maximum step at tclk/56.
+* With trapezoidal steps, trtol 7 or a step of tclk/20, the counter's latch
+* nodes rang and flipped now and then, which skipped phases. reltol and vntol
+* are relaxed a little to win back part of the run time.
+.option method=gear trtol=1 reltol=2e-3 vntol=1e-5
