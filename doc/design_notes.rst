@@ -43,8 +43,48 @@ Wake bench timed out at 30 minutes
   1,300 clock periods in the wake record. See the CPU cost section.
   Fix: the cuts listed there.
 
+Threshold before trim read 89 mV instead of 32 mV
+  Cause: at the end of a 20 us reset vmid was still settling, because the
+  precharge hangs the 18 pF of the path array on it through the coil.
+  Fix: the wake bench holds rst_n low until 80 us.
+
+Counter skipped phases in the whole receiver
+  Cause: with trapezoidal integration, trtol 7 or a maximum step of tclk/20,
+  the counter's latch nodes rang and flipped between clock edges, so ph0 came
+  after 5 or 7 clocks now and then. The filter's gain at fc read -15 dB.
+  Fix: the receiver benches integrate with gear at trtol 1 and a maximum step
+  of tclk/56 (spice/ow_bench.spice). This costs run time; see below.
+
 Blocks
 ------
+
+Counter raced through both latches
+  Cause: the master and slave transmission gates took complementary clocks one
+  inverter apart, so both were open for an instant at each edge and a bit took
+  its neighbour's new value (period 6 instead of 8 at tt).
+  Fix: non-overlapping latch clocks from two cross-coupled NOR gates, each
+  waiting for the other clock to decay through 250 kOhm and 105 fF, and a
+  separate inverter driving each slave input.
+
+Comparator held its last decision
+  Cause: the NAND SR latch loaded the two StrongARM nodes unequally, by state,
+  which moved the trip point by over 10 mV.
+  Fix: two equal inverters between each latch node and the SR latch.
+
+Comparator showed false hysteresis
+  Cause: at reltol 1e-3, decisions within a few mV were set by solver error.
+  Fix: the comparator bench runs at reltol 1e-6. The receiver benches do not,
+  so a few mV of trim error from this source is possible there.
+
+Comparator kickback offset
+  Cause: the input pair's channel forms in the same nanosecond as the
+  decision, which gave +4 mV with a 1 kOhm source.
+  Fix: a long-channel standard-Vt pair, 20 fF on each drain and a low-Vt PMOS
+  compensation device on each input; within 1.6 mV.
+
+Comparator offset sigma 8.6 mV
+  Cause: the kit's low-Vt mismatch is 5.46 mV um, higher than assumed.
+  Fix: a 1.68 um2 standard-Vt pair; 4.9 mV sigma from 42 samples at tt.
 
 Follower phase margin estimated from the closed loop
   Cause: the closed-loop response gave 88 degrees at tt against 71 degrees with
@@ -89,3 +129,36 @@ DAC string too costly to simulate
   mid-rail by symmetry; 83 resistors in all. The step moves from 3.9991 to
   3.9993 mV at tt and stays within 0.3 % of vdd/450 at the corners
   (``dac`` bench).
+
+CPU cost
+--------
+
+The cost of the whole receiver per clock period was measured on 100-period
+runs at tt (``signoff sim`` on a copy of the wake bench cut to 100 clocks after
+reset), and on the receiver benches of the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State of the design
+     - CPU-s per clock period
+   * - First cut: 455-resistor DAC string, nrd and nrs on every device,
+       trtol forced to 1 by the XSPICE bridges, trapezoidal
+     - 1.35
+   * - 83-resistor string, nrd and nrs at 0 in the clock generator, DAC and
+       path array, reltol 2e-3, maximum step tclk/20
+     - 0.68
+   * - The same with trtol 7 restored by xtrtol (a wake run of 1,300 clock
+       periods, four runs sharing the cores; the counter skipped phases)
+     - 0.62
+   * - Gear at trtol 1, needed for a counter that never skips (CI run, eight
+       ngspice runs sharing eight cores)
+     - 1.54
+
+The last figure is above the 0.6 limit of the plan. The transistor count of
+the digital parts was cut first as the plan asks (DAC string 467 to 83
+resistors, two internal nodes fewer on every logic device), but the clock
+generator's latches need gear at trtol 1, which took back more than those cuts
+gave. The wake record is 1,340 clock periods, so a wake run takes about 35
+minutes in CI. The next cuts are a clock generator that is robust at trtol 7
+and a shorter ramp and reset in the wake bench.

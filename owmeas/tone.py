@@ -38,12 +38,14 @@ def waveform_amplitude(t, v, freq, t_start, cycles, points_per_cycle=512):
     """Peak amplitude at freq of a simulated waveform over whole cycles from t_start."""
     t, v = _check_series(t, v)
     t_stop = t_start + cycles / freq
-    if t_start < t[0] or t_stop > t[-1] * (1 + 1e-12):
+    # Allow a thousandth of a cycle for times printed to six digits.
+    slack = 1e-3 / freq
+    if t_start < t[0] - slack or t_stop > t[-1] + slack:
         raise MeasurementError(
             f"the window {t_start:.6g} to {t_stop:.6g} s lies outside the record "
             f"({t[0]:.6g} to {t[-1]:.6g} s); the waveform is truncated")
     count = int(round(cycles)) * points_per_cycle
-    grid = t_start + np.arange(count) / (points_per_cycle * freq)
+    grid = np.clip(t_start + np.arange(count) / (points_per_cycle * freq), t[0], t[-1])
     return dft_amplitude(np.interp(grid, t, v), points_per_cycle * freq, freq)
 
 

@@ -62,6 +62,16 @@ def test_gain_is_a_ratio_with_direction():
     assert tone.gain(t, vin, vout, FC, 0, 8) == pytest.approx(0.5, rel=1e-3)
 
 
+def test_window_ending_on_the_last_point():
+    print("window ending on the rounded last point")
+    t = np.linspace(0, 8 / FC, 4001)
+    t[-1] = round(t[-1], 10) - 1e-15
+    v = 0.01 * np.sin(2 * np.pi * FC * t)
+    assert tone.waveform_amplitude(t, v, FC, 0, 8) == pytest.approx(0.01, rel=1e-3)
+    with pytest.raises(tone.MeasurementError, match="truncated"):
+        tone.waveform_amplitude(t[:-100], v[:-100], FC, 0, 8)
+
+
 def test_truncated_waveform_fails():
     print("truncated waveform")
     t = np.linspace(0, 50e-6, 1000)
