@@ -70,7 +70,7 @@ Ports
 Results
 -------
 
-RESULTS_TABLE
+See the table of results in the README, which gives each figure with its run.
 
 Not measured yet
 ----------------

@@ -162,3 +162,12 @@ generator's latches need gear at trtol 1, which took back more than those cuts
 gave. The wake record is 1,340 clock periods, so a wake run takes about 35
 minutes in CI. The next cuts are a clock generator that is robust at trtol 7
 and a shorter ramp and reset in the wake bench.
+
+CI wall time
+------------
+
+``HOME=$(mktemp -d) bash .ci/run`` in a fresh clone, on eight cores, started at
+00:54 and had not finished at 02:00, so it takes over 66 minutes against the
+30-minute aim. Ten wake runs of about 37 minutes each dominate it. That run
+printed no centre-gain figure (the tone window ended a rounding error past the
+record); the measurement was fixed afterwards and was not rerun in CI.
