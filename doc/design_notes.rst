@@ -167,7 +167,7 @@ CI wall time
 ------------
 
 ``HOME=$(mktemp -d) bash .ci/run`` in a fresh clone, on eight cores, started at
-00:54 and had not finished at 02:00, so it takes over 66 minutes against the
+00:54 and had not finished at 01:55, so it takes over 61 minutes against the
 30-minute aim. Ten wake runs of about 37 minutes each dominate it. That run
 printed no centre-gain figure (the tone window ended a rounding error past the
 record); the measurement was fixed afterwards and was not rerun in CI.
