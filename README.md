@@ -32,7 +32,7 @@ CI run of `signoff run signoff/ortus_wake.toml` unless the Run column names a
 | wakes from reset to the first tone | 0 | 0 | 0 | 0 (1 of 3 samples) | wake |
 | threshold above vmid, before and after trim | printed | 33.5 / 32.4 mV (no mismatch); 33.0 to 34.1 / 27.8 to 29.0 mV (samples) | 32.0 to 33.1 / 25.4 to 29.5 mV | 35.6 / 30.7 mV | wake |
 | follower phase margin, smaller of both clock states | >= 55 deg | 71.0 deg | 74.9 deg | 67.7 deg | follower_pm |
-| supply current at 1.8 V, 27 C, fc = 90 kHz | <= 85 uA | 12.6 uA (`signoff sim`, before gear) | not finished when written | not finished when written | supply (tt, ss, ff process) |
+| supply current at 1.8 V, 27 C, fc = 90 kHz | <= 85 uA | 13.1 uA | 12.0 uA | not finished when written | supply (tt, ss, ff process) |
 | sample / share / read switch at vmid + 76 mV | <= 450 / 500 / 1800 kOhm | 10 / 15 / 12 | 60 / 84 / 69 | 4 / 5 / 5 | path, `signoff sim` |
 | read-bus capacitance, centre gain G | <= 40 fF, >= 0.93 | 23.7 fF, 0.967 | 26.7 fF, 0.967 | 22.7 fF, 0.963 | path, `signoff sim` |
 | DAC tap to vth, settling after 8 codes | <= 2500 kOhm, <= 0.4 mV | 61 kOhm, 0.002 mV | 367 kOhm, 0.035 mV | 26 kOhm, 0.001 mV | dac, `signoff sim` |
