@@ -166,8 +166,11 @@ and a shorter ramp and reset in the wake bench.
 CI wall time
 ------------
 
-``HOME=$(mktemp -d) bash .ci/run`` in a fresh clone, on eight cores, started at
-00:54 and had not finished at 01:55, so it takes over 61 minutes against the
-30-minute aim. Ten wake runs of about 37 minutes each dominate it. That run
-printed no centre-gain figure (the tone window ended a rounding error past the
-record); the measurement was fixed afterwards and was not rerun in CI.
+``HOME=$(mktemp -d) bash .ci/run`` in a fresh clone, on eight cores, took 79
+minutes (00:54 to 02:13; the spec check alone 4,466 s) against the 30-minute
+aim. Ten wake runs of about 37 minutes each dominate it. That run ended
+SIGNOFF FAIL on one item: centre_gain_match printed no value, because the tone
+window ended a rounding error past the record. Every other failing item was
+on signoff/pending, and the follower fault was caught. The measurement was
+fixed afterwards (its post-processing, rerun on that run's own waveforms, gives
+0.62, 0.01 and 1.45 dB); the whole CI was not run again.

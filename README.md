@@ -27,10 +27,10 @@ CI run of `signoff run signoff/ortus_wake.toml` unless the Run column names a
 |---|---|---|---|---|---|
 | rejection at 1.25 fc, fc = 90 kHz | >= 14 dB (stretch 20, extracted) | 20.69 dB | 20.74 dB | 20.63 dB | rejection |
 | centre gain spread, 10 against 90 kHz (post-processing rerun on the CI run's waveforms) | <= 1.5 dB | 0.62 dB | 0.01 dB | 1.45 dB | centre_gain |
-| missed cycles of the 50 mV tone after the 40th | 0 | 0 | 0 | 0 (2 of 3 samples) | wake |
-| fires during the 20 mV tone | 0 | 0 | 0 | 0 (2 of 3 samples) | wake |
-| wakes from reset to the first tone | 0 | 0 | 0 | 0 (2 of 3 samples) | wake |
-| threshold above vmid, before and after trim | printed | 33.5 / 32.4 mV (no mismatch); 33.0 to 34.1 / 27.8 to 29.0 mV (samples) | 32.0 to 33.1 / 25.4 to 29.5 mV | 35.0 to 35.6 / 30.3 to 30.7 mV | wake |
+| missed cycles of the 50 mV tone after the 40th | 0 | 0 | 0 | 0 | wake |
+| fires during the 20 mV tone | 0 | 0 | 0 | 0 | wake |
+| wakes from reset to the first tone | 0 | 0 | 0 | 0 | wake |
+| threshold above vmid, before and after trim | printed | 33.5 / 32.4 mV (no mismatch); 33.0 to 34.1 / 27.8 to 29.0 mV (samples) | 32.0 to 33.1 / 25.4 to 29.5 mV | 35.0 to 36.3 / 30.3 to 31.5 mV | wake |
 | follower phase margin, smaller of both clock states | >= 55 deg | 71.0 deg | 74.9 deg | 67.7 deg | follower_pm |
 | supply current at 1.8 V, 27 C, fc = 90 kHz | <= 85 uA | 13.1 uA | 12.0 uA | 14.8 uA | supply (tt, ss, ff process) |
 | sample / share / read switch at vmid + 76 mV | <= 450 / 500 / 1800 kOhm | 10 / 15 / 12 | 60 / 84 / 69 | 4 / 5 / 5 | path, `signoff sim` |
@@ -39,9 +39,7 @@ CI run of `signoff run signoff/ortus_wake.toml` unless the Run column names a
 | loaded Q, model agreement | 15 to 30, <= 1.5 dB | not built | | | signoff/pending |
 
 The wake rows run at every corner with three fixed-seed mismatch samples, and
-once at tt without mismatch; the table gives the worst of each corner among the
-runs that had finished when this table was written (the ff_hot sample 3
-was still running).
+once at tt without mismatch; the table gives the worst of each corner.
 
 ## Setting up
 
