@@ -3,16 +3,20 @@
 
 .param tclk = {1/(8*fc)}
 
+* 40 % duty: the shortest phase for the follower, and the hardest case for the counter
+.param duty = 0.4
+
 * supply ramp, clock and reset through their source impedances
 vsupply supply 0 pwl(0 0 {t_ramp} {vdd})
 rsupply supply vdd 1
-vclock clock 0 pulse(0 {vdd} {t_ramp} 5n 5n {tclk/2 - 5n} {tclk})
+vclock clock 0 pulse(0 {vdd} {t_ramp} 5n 5n {duty*tclk - 5n} {tclk})
 rclock clock clk_in 1k
 vreset reset 0 pwl(0 0 {t_reset} 0 {t_reset + 100n} {vdd})
 rreset reset rst_n 1k
 
 .csparam fc = {fc}
 .csparam tclk = {tclk}
+.csparam duty = {duty}
 .csparam t_clock = {t_ramp}
 .csparam t_reset = {t_reset}
 
