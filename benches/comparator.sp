@@ -1,20 +1,24 @@
-ow_comparator decisions, delay, offset, current and input capacitance
+ow_comparator decisions, delay, offset, current and input capacitance, driven by the follower and the DAC
 
 .param per = {1/720k}
 .param vcm = {vdd/2}
 .param clk_dc = 0
 .param inp_dc_mv = 0
 .param ac_inp = 0
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Supplies
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
+* Follower and DAC on a supply of their own, so that idd_ua is the comparator's
+vreference ref 0 {vdd}
+
 * Strobe from a 1 kOhm driver with 1 ns edges, high for half a period
 vclk clk_drive 0 dc {clk_dc*vdd} pulse(0 {vdd} {per/2} 1n 1n {per/2-1n} {per})
 rclk clk_drive clk 1k
 
-* Follower output: steps of +-2 and +-20 mV held for two decisions each, then a ramp up and down
+* Follower input: steps of +-2 and +-20 mV held for two decisions each, then a ramp up and down
 * of 0.5 mV per decision.
 * Every step lands in the middle of the reset half, a quarter period before the next decision.
 vinp inp_drive 0 dc {vcm+inp_dc_mv*1m} ac {ac_inp}
@@ -30,16 +34,16 @@ vinp inp_drive 0 dc {vcm+inp_dc_mv*1m} ac {ac_inp}
 + {18.25*per} {vcm+2m} {18.25*per+5n} {vcm+20m}
 + {20.25*per} {vcm+20m} {20.25*per+5n} {vcm-2m}
 + {22.25*per} {vcm-2m} {22.25*per+5n} {vcm-20m}
-+ {24.25*per} {vcm-20m} {24.25*per+5n} {vcm-24.125m}
-+ {121*per} {vcm+24.25m}
-+ {218*per} {vcm-24.25m})
-rinp inp_drive inp 1k
++ {24.25*per} {vcm-20m} {24.25*per+5n} {vcm-12.125m}
++ {73*per} {vcm+12.25m}
++ {122*per} {vcm-12.25m})
+rinp inp_drive follower_in 1k
+xfollower ref vss follower_in inp ow_follower
 cinp inp vss 10f
 
-* Threshold from the DAC: 2 MOhm source, 1 pF MIM decoupling, 10 fF of wire on each input
-vinn inn_drive 0 {vcm}
-rinn inn_drive inn 2meg
-xdecouple inn vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+* Threshold from the DAC at code 12 (mid-rail tap), trim low, with its own decoupling
+xtie vss vss ref ref high low sky130_fd_sc_hd__conb_1
+xdac ref vss low low high high low low inn vmid ow_dac
 cinn inn vss 10f
 
 * Probe the input current for the capacitance
@@ -57,7 +61,7 @@ xdut vdd vss inp_pin inn clk out ow_comparator
 set num_threads=1
 save v(vdd) v(clk) v(inp) v(inn) v(out) i(vsupply)
 let per = 1/720e3
-let stop = 218.5*per
+let stop = 122.5*per
 tran 0.5n $&stop 0 5n
 
 let vs = v(vdd)[0]
@@ -114,22 +118,22 @@ while n < 24
 end
 
 * Count ramp decisions on each side of the trip point
-echo "counting 194 ramp decisions"
+echo "counting 98 ramp decisions"
 let low_rising = 0
 let high_falling = 0
 let n = 24
-while n < 218
+while n < 122
   let window = (time ge (n+0.75)*per) * (time le (n+1.4)*per)
   let decided = (mean(out_level*window)/mean(window)) gt vmid
-  if n lt 121
+  if n lt 73
     let low_rising = low_rising + (1 - decided)
   else
     let high_falling = high_falling + decided
   end
   let n = n + 1
 end
-let trip_rising = -24 + (low_rising - 0.5)*0.5
-let trip_falling = 24 - (high_falling - 0.5)*0.5
+let trip_rising = -12 + (low_rising - 0.5)*0.5
+let trip_falling = 12 - (high_falling - 0.5)*0.5
 
 * Average supply current and peak kickback on the threshold over the steps
 let span = (time ge per) * (time lt 24*per)

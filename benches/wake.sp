@@ -13,33 +13,106 @@ ccode2 code2 0 5f
 ccode3 code3 0 5f
 ccode4 code4 0 5f
 
-* timing
+* timing in clock periods from the first edge at t_ramp
 .param fc = 90k q = 10
-.param t_ramp = 20u t_reset = 80u
-.param t_tone20 = {t_reset + 420/(8*fc)}
-.param t_tone50 = {t_tone20 + 48/fc}
-.param t_stop = {t_tone50 + 52/fc}
+.param t_ramp = 20u
+
+* Hold rst_n low for 80 periods, until vmid has settled through the precharged
+* array (within 0.01 mV over the last eight at tt, ss_cold and ff_hot), and
+* release it mid-way through a low phase, away from both clock edges.
+.param reset_periods = 80
+.param t_reset = {t_ramp + (reset_periods + (1 + duty)/2)*tclk}
+
+* trim_done rises on the 392nd edge after the release (256 wait, 5 x 24 trial, 16 hold)
+.param done_period = {reset_periods + 392}
+
+* The tuned coil's vin lags its EMF by a quarter cycle at fc, where
+* 1/(1 - w^2 LC + jwRC) = -jQ, and each sine peaks a quarter cycle after its start.
+* So the 20 mV tone starts on a decision and peaks at vin on one, four decisions
+* later; the 50 mV tone starts and peaks midway between two.
+.param coil_lag = {0.25/fc}
+.param settle_periods = 9
+.param t_peak20 = {t_ramp + (done_period + settle_periods + 4 + duty)*tclk}
+.param t_tone20 = {t_peak20 - 0.25/fc - coil_lag}
+.param t_end20 = {t_tone20 + 40/fc}
+.param t_tone50 = {t_end20 + 0.5*tclk}
+.param t_stop = {t_tone50 + 48/fc + 0.5*tclk}
+.csparam vdd = {vdd}
 .csparam t_tone20 = {t_tone20}
+.csparam t_end20 = {t_end20}
 .csparam t_tone50 = {t_tone50}
 .csparam t_stop = {t_stop}
 
-* coil with 20 mV then 50 mV at vin, cold end at vmid
-vtone20 emf20 vmid sin(0 {0.020/q} {fc} {t_tone20})
-vtone50 emf emf20 sin(0 {0.030/q} {fc} {t_tone50})
-xcoil emf vin vmid ow_coil fc={fc} q={q}
+* coil with 20 mV, then 50 mV at vin, cold end at vmid
+* vend20 cancels the 20 mV tone from t_end20, a whole number of cycles after its start.
+vtone20 emf20 field_off sin(0 {0.020/q} {fc} {t_tone20})
+vend20 emf50 emf20 sin(0 {-0.020/q} {fc} {t_end20})
+vtone50 emf emf50 sin(0 {0.050/q} {fc} {t_tone50})
+xcoil emf vin cold ow_coil fc={fc} q={q}
 
-.save v(vin) v(vmid) v(wake) v(xdut.xcore.vth) v(trim_done)
-.tran {tclk/100} {t_stop} 0 {tclk/56}
+* Conditions for single runs, all zero in sign-off: an input offset in place of
+* the chain's, and a field at fc at vin during the trim, ended on a whole cycle
+.param offset = 0 trim_field = 0
+.param t_field_end = {t_reset + floor((done_period - reset_periods - 16)/8)/fc}
+voffset cold vmid {offset}
+vfield field cold sin(0 {trim_field/q} {fc} {t_reset})
+vfieldend field_off field sin(0 {-trim_field/q} {fc} {t_field_end})
+
+.save v(vin) v(vmid) v(wake) v(xdut.xcore.vth) v(xdut.xcore.vout) v(trim_done)
+.save v(xdut.xcore.ph0) v(xdut.xcore.ph1) v(xdut.xcore.ph2) v(xdut.xcore.ph3)
+.save v(xdut.xcore.ph4) v(xdut.xcore.ph5) v(xdut.xcore.ph6) v(xdut.xcore.ph7)
+.tran {tclk/100} {t_stop} 0 {tmax}
 
 .control
 set num_threads=1
 run
-wrdata wave.txt v(vin) v(vmid) v(wake) v(xdut.xcore.vth) v(trim_done)
+set tran = $curplot
+let vth = v(xdut.xcore.vth)
+let vout = v(xdut.xcore.vout)
+let ph0 = v(xdut.xcore.ph0)
+let ph1 = v(xdut.xcore.ph1)
+let ph2 = v(xdut.xcore.ph2)
+let ph3 = v(xdut.xcore.ph3)
+let ph4 = v(xdut.xcore.ph4)
+let ph5 = v(xdut.xcore.ph5)
+let ph6 = v(xdut.xcore.ph6)
+let ph7 = v(xdut.xcore.ph7)
+
+* Write the figures' waveforms at 40 points per clock period, on the edges
+setplot new
+set polydegree = 1
+let wave_time = t_clock + tclk/40*vector(floor((t_stop - t_clock)*40/tclk) + 1)
+setscale wave_time
+let vin = interpolate({$tran}.v(vin))
+let vmid = interpolate({$tran}.v(vmid))
+let wake = interpolate({$tran}.v(wake))
+let vth = interpolate({$tran}.vth)
+let vout = interpolate({$tran}.vout)
+let trim_done = interpolate({$tran}.v(trim_done))
+wrdata wave.txt vin vmid wake vth vout trim_done
+
+* Write the phases at 10 points per clock period
+setplot new
+let phase_time = t_clock + tclk/10*vector(floor((t_stop - t_clock)*10/tclk) + 1)
+setscale phase_time
+let ph0 = interpolate({$tran}.ph0)
+let ph1 = interpolate({$tran}.ph1)
+let ph2 = interpolate({$tran}.ph2)
+let ph3 = interpolate({$tran}.ph3)
+let ph4 = interpolate({$tran}.ph4)
+let ph5 = interpolate({$tran}.ph5)
+let ph6 = interpolate({$tran}.ph6)
+let ph7 = interpolate({$tran}.ph7)
+wrdata phases.txt ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+
 echo "fc $&fc" > plan.txt
+echo "vdd $&vdd" >> plan.txt
 echo "tclk $&tclk" >> plan.txt
+echo "duty $&duty" >> plan.txt
 echo "t_clock $&t_clock" >> plan.txt
 echo "t_reset $&t_reset" >> plan.txt
 echo "t_tone20 $&t_tone20" >> plan.txt
+echo "t_end20 $&t_end20" >> plan.txt
 echo "t_tone50 $&t_tone50" >> plan.txt
 echo "t_stop $&t_stop" >> plan.txt
 quit

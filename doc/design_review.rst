@@ -103,3 +103,149 @@ Second review
        the 1.98 V margin to survive; the wake run that trims at one supply
        and detects at the other is not built yet.
      - signoff/pending (supply_step_wake).
+
+Review of the first circuit
+---------------------------
+
+The landed receiver was reviewed by reading its netlists, benches, measurement
+code and documents, and by short runs of its blocks and of the analog core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The counter double-advanced at the rising clock edge in simulation
+       (ff_hot, 80 kHz, 40 % duty: 40 phase errors in 196 clocks at the
+       benches' setting), so a figure could come from a broken run.
+     - serious
+     - FIX_F1
+     - Project rows ``*_phase_errors`` on rejection, centre_gain, wake and
+       supply at every corner; the ``clockgen`` bench at 80 and 720 kHz,
+       40 and 60 % duty.
+   * - F2
+     - A whole CI cost 876 CPU-minutes (2 h 09 min on eight cores), past
+       CI's 120 minutes, and far past it on two cores.
+     - serious
+     - FIX_F2
+     - CPU, time points and iterations before and after in
+       doc/design_notes.rst.
+   * - F3
+     - owmeas/post.py had no tests of its own, and ten mutants of it passed
+       the suite.
+     - serious
+     - Tests that run the wake, rejection, centre_gain, supply and phase
+       checks on synthetic bench folders with known answers.
+     - pytest (tests/test_post.py).
+   * - F4
+     - The threshold before trim was read while vmid was still settling, at
+       one instant on a rippling vth.
+     - moderate
+     - Both thresholds are read after vmid has settled, averaged over whole
+       clock periods, and printed against the quiet follower output too.
+     - ``wake`` bench.
+   * - F5
+     - The carrier was locked 13.4 deg from a decision, so both tones were
+       tested at 0.973 of their peak, and the guards accepted one cycle.
+     - moderate
+     - The 50 mV peak falls midway between two decisions and the 20 mV peak
+       on one; the bench prints both phases, and every counted cycle must
+       lie in the record.
+     - ``wake`` bench and its post-processing tests.
+   * - F6
+     - The comparator strobe rose 0.2 to 0.6 ns before the read switch was
+       off, and its kick pulled rd by 9 mV at tt.
+     - moderate
+     - FIX_F6
+     - ``path_transient`` bench (strobe_lead_90k_ns, strobe_lead_10k_ns).
+   * - F7
+     - A supply step after the trim moves the threshold by about half the
+       step until the filter catches up.
+     - serious for the product, no row
+     - FIX_F7
+     - ``supply_step`` runs of the wake bench, recorded in the datasheet.
+   * - F8
+     - Hot leakage of 11.9 pA from each of top1 and top2 against the 10 pA
+       budget, and a pedestal of -9.0 mV at ff_hot and 10 kHz.
+     - moderate
+     - FIX_F8
+     - ``path_transient`` bench at ff_hot, 10 and 90 kHz.
+   * - F9
+     - Trimmed at one supply and run at the other, the threshold moves with
+       the chain's offset.
+     - moderate
+     - FIX_F9
+     - ``wake`` runs trimmed at 1.62 V and run at 1.98 V, and the reverse,
+       with the chain offset at +-3 sigma; recorded in the design notes.
+   * - F10
+     - Block benches missed what the receiver does: a static path bench, a
+       DAC loaded by one static gate, a comparator driven from ideal
+       sources, and a clock bench that checked recovery only after the
+       first legal state.
+     - moderate
+     - ``path_transient`` runs the real clock generator, follower and
+       comparator; the ``dac`` bench loads vth with the clocked comparator;
+       the ``comparator`` bench takes its inputs from the follower and the
+       DAC; the ``clockgen`` bench checks recovery from all 16 states from
+       the first clock.
+     - Those benches.
+   * - F11
+     - The documents stated figures that no run had made.
+     - minor
+     - The README and the datasheet give only figures of named runs, with
+       the commit and the verdict.
+     - README, doc/datasheet.rst.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Halving the cost still leaves more than two cores can run in CI's
+       120 minutes.
+     - serious
+     - A budget of 200 CPU-minutes for the whole CI, 140 of them for the
+       receiver's configuration; cost counted in time points and Newton
+       iterations too.
+     - doc/design_notes.rst, CPU cost.
+   * - P2
+     - Once the array is drawn, a slip planted in the schematic never
+       reaches a simulation.
+     - serious
+     - scripts/gen_path_array.py writes the C1 and C2 unit counts into both
+       the path schematic and the Magic script.
+     - The path fault that must move the model's Q comes with the model,
+       which is not built yet.
+   * - P3
+     - A replica threshold path would give vth the filter's time constant,
+       which an 8-clock trial cannot follow.
+     - serious
+     - No replica path. The datasheet states the largest supply step after
+       the trim.
+     - ``supply_step`` runs; datasheet.
+   * - P4
+     - A trim bench with a fixed trip point passes without the 256-clock
+       wait.
+     - serious
+     - The trim bench will drive ow_trim through the real-number model.
+     - trim_bench comes with the model, which is not built yet
+       (signoff/pending).
+   * - P5
+     - Solver settings were compared only at tt and 50 % duty.
+     - serious
+     - Receiver benches run at 40 % duty; a setting is accepted only after
+       every corner at 40 and 60 % duty matches a fine-step reference.
+     - The setting comparison in doc/design_notes.rst.

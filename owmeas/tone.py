@@ -20,8 +20,8 @@ def _check_series(t, v):
     return t, v
 
 
-def dft_amplitude(samples, sample_rate, freq):
-    """Peak amplitude at freq of uniform samples that span whole cycles."""
+def dft_phasor(samples, sample_rate, freq):
+    """Complex amplitude at freq of uniform samples that span whole cycles, x ~ |a| cos(wt + arg a)."""
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 1 or samples.size < 4:
         raise MeasurementError("need at least four samples")
@@ -31,11 +31,21 @@ def dft_amplitude(samples, sample_rate, freq):
     if abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles) or round(cycles) < 1:
         raise MeasurementError(f"the record holds {cycles:.6f} cycles of {freq:g} Hz, not a whole number")
     phase = 2j * np.pi * freq / sample_rate * np.arange(samples.size)
-    return 2.0 * abs(np.sum(samples * np.exp(-phase))) / samples.size
+    return 2.0 * np.sum(samples * np.exp(-phase)) / samples.size
+
+
+def dft_amplitude(samples, sample_rate, freq):
+    """Peak amplitude at freq of uniform samples that span whole cycles."""
+    return abs(dft_phasor(samples, sample_rate, freq))
 
 
 def waveform_amplitude(t, v, freq, t_start, cycles, points_per_cycle=512):
     """Peak amplitude at freq of a simulated waveform over whole cycles from t_start."""
+    return abs(waveform_phasor(t, v, freq, t_start, cycles, points_per_cycle))
+
+
+def waveform_phasor(t, v, freq, t_start, cycles, points_per_cycle=512):
+    """Complex amplitude at freq over whole cycles from t_start, with its phase taken at t_start."""
     t, v = _check_series(t, v)
     t_stop = t_start + cycles / freq
     # Allow a thousandth of a cycle for times printed to six digits.
@@ -46,7 +56,7 @@ def waveform_amplitude(t, v, freq, t_start, cycles, points_per_cycle=512):
             f"({t[0]:.6g} to {t[-1]:.6g} s); the waveform is truncated")
     count = int(round(cycles)) * points_per_cycle
     grid = np.clip(t_start + np.arange(count) / (points_per_cycle * freq), t[0], t[-1])
-    return dft_amplitude(np.interp(grid, t, v), points_per_cycle * freq, freq)
+    return dft_phasor(np.interp(grid, t, v), points_per_cycle * freq, freq)
 
 
 def gain(t, vout, vin, freq, t_start, cycles):
@@ -76,15 +86,16 @@ def sample_at(t, v, times):
     return np.interp(times, t, v)
 
 
-def decisions(t, v, first, period, count, level):
-    """Latched comparator decisions, one each period from first."""
-    values = sample_at(t, v, first + period * np.arange(count))
-    return values > level
-
-
-def fires_per_cycle(fired, per_cycle):
-    """Fires in each carrier cycle from a run of decisions."""
-    fired = np.asarray(fired, dtype=bool)
-    if fired.size % per_cycle:
-        raise MeasurementError(f"{fired.size} decisions are not whole cycles of {per_cycle}")
-    return fired.reshape(-1, per_cycle).sum(axis=1)
+def window_average(t, v, start, stop):
+    """Time average of the piecewise-linear waveform from start to stop, which must lie inside the record."""
+    t, v = _check_series(t, v)
+    if not stop > start:
+        raise MeasurementError(f"the averaging window {start:.6g} to {stop:.6g} s is empty")
+    if start < t[0] or stop > t[-1]:
+        raise MeasurementError(
+            f"the averaging window {start:.6g} to {stop:.6g} s lies outside the record "
+            f"({t[0]:.6g} to {t[-1]:.6g} s); the waveform is truncated")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start))

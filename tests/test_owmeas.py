@@ -62,14 +62,26 @@ def test_gain_is_a_ratio_with_direction():
     assert tone.gain(t, vin, vout, FC, 0, 8) == pytest.approx(0.5, rel=1e-3)
 
 
-def test_window_ending_on_the_last_point():
-    print("window ending on the rounded last point")
-    t = np.linspace(0, 8 / FC, 4001)
-    t[-1] = round(t[-1], 10) - 1e-15
+@pytest.mark.parametrize("short_by", [1e-12, 5e-10, 5e-9])
+def test_window_ending_a_rounding_error_past_the_record(short_by):
+    print(f"record ending {short_by:g} s before the window")
+    window = 8 / FC
+    t = np.linspace(0, window - short_by, 4001)
     v = 0.01 * np.sin(2 * np.pi * FC * t)
     assert tone.waveform_amplitude(t, v, FC, 0, 8) == pytest.approx(0.01, rel=1e-3)
+    assert tone.waveform_amplitude(t + short_by, v, FC, 0, 8) == pytest.approx(0.01, rel=1e-3)
+
+
+@pytest.mark.parametrize("fraction", [0.01, 0.05, 1.0])
+def test_window_ending_a_fraction_of_a_cycle_past_the_record(fraction):
+    print(f"record ending {fraction} cycle before the window")
+    window = 8 / FC
+    t = np.linspace(0, window - fraction / FC, 4001)
+    v = 0.01 * np.sin(2 * np.pi * FC * t)
     with pytest.raises(tone.MeasurementError, match="truncated"):
-        tone.waveform_amplitude(t[:-100], v[:-100], FC, 0, 8)
+        tone.waveform_amplitude(t, v, FC, 0, 8)
+    with pytest.raises(tone.MeasurementError, match="truncated"):
+        tone.waveform_amplitude(t + fraction / FC, v, FC, 0, 8)
 
 
 def test_truncated_waveform_fails():
@@ -107,14 +119,14 @@ def test_bad_wrdata_files_fail(name, message):
         wrdata.read(CASES / name, ["vin", "vout"])
 
 
-def test_fire_counts_per_cycle():
-    print("fire counts")
+def test_window_average_of_a_rippled_level():
+    print("average over whole and partial clock periods")
     period = 1 / (8 * FC)
-    t = np.linspace(0, 32 * period, 3201)
-    fired = np.zeros(32, dtype=bool)
-    fired[[1, 2, 17, 30]] = True
-    v = 1.8 * fired[np.minimum((t / period).astype(int), 31)]
-    found = tone.decisions(t, v, 0.5 * period, period, 32, 0.9)
-    assert list(tone.fires_per_cycle(found, 8)) == [2, 0, 1, 1]
-    with pytest.raises(tone.MeasurementError, match="whole cycles"):
-        tone.fires_per_cycle(found[:30], 8)
+    rng = np.random.default_rng(5)
+    t = np.sort(rng.uniform(0, 20 * period, 20000))
+    t[0], t[-1] = 0.0, 20 * period
+    v = 0.032 + 0.004 * np.sin(2 * np.pi * t / period)
+    assert tone.window_average(t, v, 2 * period, 10 * period) == pytest.approx(0.032, abs=2e-6)
+    assert tone.window_average(t, v, 2 * period, 2.5 * period) == pytest.approx(0.032 + 0.008 / np.pi, abs=2e-6)
+    with pytest.raises(tone.MeasurementError, match="truncated"):
+        tone.window_average(t, v, 15 * period, 21 * period)

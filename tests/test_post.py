@@ -1,0 +1,373 @@
+"""Bench post-processing on synthetic records"""
+import numpy as np
+import pytest
+
+import benchcases as cases
+from owmeas import clock, post
+
+
+def run_post(capsys, bench, folder):
+    """Figures printed by the post as a dictionary, its exit code and its error output."""
+    code = post.main([bench, "--folder", str(folder)])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return figures, code, captured.err
+
+
+def check(figures, answers, tolerance):
+    assert set(figures) >= set(answers)
+    for name, value in answers.items():
+        assert figures[name] == pytest.approx(value, abs=tolerance.get(name, 1e-3)), name
+
+
+WAKE_TOLERANCE = {"vin_20mv_peak_mv": 0.01, "vin_50mv_peak_mv": 0.01,
+                  "tone_phase_20mv_deg": 0.02, "tone_phase_50mv_deg": 0.02}
+
+
+def test_wake_known_answers(tmp_path, capsys):
+    print("wake record with known thresholds, counts and tones")
+    case = cases.Wake()
+    figures, code, _ = run_post(capsys, "wake", case.write(tmp_path))
+    assert code == 0
+    check(figures, case.answers(), WAKE_TOLERANCE)
+    assert figures["vmid_drift_before_mv"] < 1e-3
+    assert list(figures)[0] == "phase_errors"
+
+
+@pytest.mark.parametrize("missed, expected", [([39], 0), ([40], 1), ([47], 1), ([40, 41, 46], 3),
+                                              ([], 0), (list(range(48)), 8)])
+def test_wake_counts_cycles_after_the_40th(tmp_path, capsys, missed, expected):
+    print(f"50 mV cycles missed at {missed}")
+    case = cases.Wake()
+    case.fired[case.cycle_start(0):] = False
+    for cycle in range(case.cycles50):
+        if cycle not in missed:
+            case.fired[case.cycle_start(cycle) + cycle % 8] = True
+    figures, code, _ = run_post(capsys, "wake", case.write(tmp_path))
+    assert code == 0
+    assert figures["missed_cycles_50mv"] == expected
+
+
+def test_wake_counts_all_cycles_of_a_longer_record(tmp_path, capsys):
+    print("50 mV tone of 56 cycles, misses in its last cycles")
+    case = cases.Wake(cycles50=56)
+    case.fired[case.cycle_start(0):] = False
+    for cycle in range(56):
+        if cycle not in (52, 55):
+            case.fired[case.cycle_start(cycle) + 4] = True
+    figures, code, _ = run_post(capsys, "wake", case.write(tmp_path))
+    assert code == 0
+    assert figures["missed_cycles_50mv"] == 2
+
+
+def test_wake_decisions_read_from_the_latch(tmp_path, capsys):
+    print("fires on the edges of each window")
+    case = cases.Wake()
+    case.fired[:] = False
+    case.fired[[case.last_quiet, case.last20, case.cycle_start(0) + 7]] = True
+    for cycle in range(1, case.cycles50):
+        case.fired[case.cycle_start(cycle)] = True
+    figures, code, _ = run_post(capsys, "wake", case.write(tmp_path))
+    assert code == 0
+    assert (figures["false_wakes"], figures["fires_20mv"], figures["missed_cycles_50mv"]) == (1, 1, 0)
+
+
+@pytest.mark.parametrize("before, after", [(0.032, 0.0285), (0.0285, 0.032)])
+def test_wake_thresholds_either_order(tmp_path, capsys, before, after):
+    print(f"thresholds {before} before and {after} after trim")
+    case = cases.Wake()
+    case.vth_before, case.vth_after = before, after
+    figures, code, _ = run_post(capsys, "wake", case.write(tmp_path))
+    assert code == 0
+    assert figures["vth_before_trim_mv"] == pytest.approx(1e3 * before, abs=1e-3)
+    assert figures["vth_after_trim_mv"] == pytest.approx(1e3 * after, abs=1e-3)
+    assert figures["vth_after_trim_above_trip_mv"] == pytest.approx(1e3 * (after - case.trip), abs=1e-3)
+
+
+def test_wake_refuses_unsettled_vmid(tmp_path, capsys):
+    print("vmid still settling before the release")
+    case = cases.Wake()
+    case.vmid_tau = 4e-6
+    figures, code, error = run_post(capsys, "wake", case.write(tmp_path))
+    assert code == 1
+    assert "vmid still moves" in error
+    assert set(figures) == {"phase_errors"}
+
+
+@pytest.mark.parametrize("phase20, phase50", [(0.8, 21.7), (-0.8, 23.3), (0.4, 22.1), (-0.4, 22.9)])
+def test_wake_tone_phase_either_side(tmp_path, capsys, phase20, phase50):
+    print(f"tone peaks at {phase20} and {phase50} deg")
+    case = cases.Wake()
+    case.phase20_deg, case.phase50_deg = phase20, phase50
+    figures, code, _ = run_post(capsys, "wake", case.write(tmp_path))
+    assert code == 0
+    assert figures["tone_phase_20mv_deg"] == pytest.approx(abs(phase20), abs=0.02)
+    assert figures["tone_phase_50mv_deg"] == pytest.approx(22.5 - abs(phase50 - 22.5), abs=0.02)
+
+
+@pytest.mark.parametrize("phase20, phase50, which", [(1.5, 22.5, "20 mV"), (-1.5, 22.5, "20 mV"),
+                                                     (0.0, 21.0, "50 mV"), (0.0, 24.0, "50 mV"),
+                                                     (22.5, 0.0, "20 mV")])
+def test_wake_refuses_a_tone_off_its_worst_phase(tmp_path, capsys, phase20, phase50, which):
+    print(f"tone peaks at {phase20} and {phase50} deg")
+    case = cases.Wake()
+    case.phase20_deg, case.phase50_deg = phase20, phase50
+    figures, code, error = run_post(capsys, "wake", case.write(tmp_path))
+    assert code == 1
+    assert f"the {which} tone peaks" in error
+
+
+def test_wake_refuses_a_record_cut_before_the_last_cycle(tmp_path, capsys):
+    print("record ending inside the last 50 mV cycle")
+    case = cases.Wake()
+    folder = case.write(tmp_path, record_end=case.t_tone50 + 47.8 / cases.FC)
+    _, code, error = run_post(capsys, "wake", folder)
+    assert code == 1
+    assert "before the latched decision" in error and "cycle 48 of the 50 mV tone" in error
+
+
+def test_wake_refuses_too_few_counted_cycles(tmp_path, capsys):
+    print("plan with 47 cycles of the 50 mV tone")
+    case = cases.Wake()
+    case.t_stop = case.t_tone50 + 47 / cases.FC + cases.TCLK / 2
+    _, code, error = run_post(capsys, "wake", case.write(tmp_path))
+    assert code == 1
+    assert "at least 8 to count" in error
+
+
+def test_wake_refuses_a_record_cut_in_the_20mv_tone(tmp_path, capsys):
+    print("record ending inside the 20 mV tone")
+    case = cases.Wake()
+    folder = case.write(tmp_path, record_end=case.t_end20 - 2 / cases.FC)
+    _, code, error = run_post(capsys, "wake", folder)
+    assert code == 1
+    assert "(20 mV tone); the waveform is truncated" in error
+
+
+def test_wake_refuses_plan_times_out_of_order(tmp_path, capsys):
+    print("plan whose 20 mV tone ends after the record")
+    case = cases.Wake()
+    folder = case.write(tmp_path)
+    plan = (folder / "plan.txt").read_text().splitlines()
+    plan = [f"t_end20 {case.t_stop + 1e-6:.5E}" if line.startswith("t_end20") else line for line in plan]
+    (folder / "plan.txt").write_text("\n".join(plan) + "\n")
+    _, code, error = run_post(capsys, "wake", folder)
+    assert code == 1
+    assert "out of order" in error
+
+
+def test_wake_refuses_trim_done_too_late(tmp_path, capsys):
+    print("trim_done rising after the first tone")
+    case = cases.Wake()
+    case.t_done = case.t_tone20 - 3 * cases.TCLK
+    _, code, error = run_post(capsys, "wake", case.write(tmp_path))
+    assert code == 1
+    assert "too late" in error
+
+
+@pytest.mark.parametrize("faults, expected", [
+    ({"jumps": {60: 2}}, 1),
+    ({"jumps": {60: 0}}, 1),
+    ({"overrides": {60: [0, 4]}}, 1),
+    ({"overrides": {60: []}}, 1),
+    ({"jumps": {60: 2, 200: 0}}, 2),
+])
+def test_wake_prints_only_phase_errors(tmp_path, capsys, faults, expected):
+    print(f"phase faults {faults}")
+    case = cases.Wake()
+    case.phase_faults = faults
+    figures, code, _ = run_post(capsys, "wake", case.write(tmp_path))
+    assert code == 0
+    assert figures == {"phase_errors": expected}
+
+
+def phase_lines(first, count, start_phase=0, **faults):
+    stop = cases.edge(first + count)
+    t = cases.T_CLOCK + cases.TCLK / 10 * np.arange(int(round((stop - cases.T_CLOCK) * 10 / cases.TCLK)) + 1)
+    return t, cases.phases(t, first, first + count, cases.TCLK, start_phase, **faults), stop
+
+
+PLAN = {"tclk": cases.TCLK, "t_clock": cases.T_CLOCK, "duty": cases.DUTY}
+
+
+@pytest.mark.parametrize("jumps, overrides, expected", [
+    ({}, {}, 0),
+    ({20: 2}, {}, 1),                # skip
+    ({20: 0}, {}, 1),                # repeat
+    ({20: 7}, {}, 1),                # one back
+    ({}, {20: [4, 5]}, 1),           # two high
+    ({}, {20: [5]}, 2),              # a wrong phase for one period: out and back
+    ({}, {20: []}, 1),               # none high
+    ({20: 2, 21: 0}, {}, 2),
+    ({30: 3}, {20: [4, 0]}, 2),
+])
+def test_phase_errors(jumps, overrides, expected):
+    print(f"phase jumps {jumps}, overrides {overrides}")
+    first = 12
+    jumps = {first + period: step for period, step in jumps.items()}
+    overrides = {first + period: lit for period, lit in overrides.items()}
+    t, lines, stop = phase_lines(first, 60, jumps=jumps, overrides=overrides)
+    errors, periods = clock.phase_errors(t, lines, clock.Clock(PLAN), cases.edge(first - 0.3), stop)
+    assert errors == expected
+    assert periods == 60
+
+
+@pytest.mark.parametrize("start_phase", [0, 3, 7])
+def test_phase_reference_from_the_first_period(start_phase):
+    print(f"order starting at ph{start_phase}")
+    t, lines, stop = phase_lines(12, 40, start_phase)
+    assert clock.phase_errors(t, lines, clock.Clock(PLAN), cases.edge(11.7), stop) == (0, 40)
+
+
+def test_phase_check_ignores_the_reset():
+    print("all phases high while rst_n is low")
+    t, lines, stop = phase_lines(30, 20)
+    lines[:, t < cases.edge(29.9)] = cases.VDD
+    assert clock.phase_errors(t, lines, clock.Clock(PLAN), cases.edge(29.7), stop)[0] == 0
+    assert clock.phase_errors(t, lines, clock.Clock(PLAN), cases.edge(20.7), stop)[0] > 0
+
+
+def test_phase_check_samples_the_high_part():
+    print("a neighbour glitching high in the low part")
+    t, lines, stop = phase_lines(12, 30)
+    glitch = (t > cases.edge(20) + 0.6 * cases.TCLK) & (t < cases.edge(20) + 0.9 * cases.TCLK)
+    lines[:, glitch] = cases.VDD
+    assert clock.phase_errors(t, lines, clock.Clock(PLAN), cases.edge(11.7), stop)[0] == 0
+
+
+def test_phase_check_refuses_a_short_record():
+    print("phase record ending early")
+    t, lines, stop = phase_lines(12, 30)
+    with pytest.raises(post.MeasurementError, match="truncated"):
+        clock.phase_errors(t, lines, clock.Clock(PLAN), cases.edge(11.7), stop + 3 * cases.TCLK)
+
+
+def test_decision_instants():
+    print("decisions on the falling edges, read mid-way through the latch")
+    timing = clock.Clock(PLAN)
+    assert timing.decision(10) == pytest.approx(cases.T_CLOCK + 10.4 * cases.TCLK, abs=1e-12)
+    assert timing.latched(10) == pytest.approx(cases.T_CLOCK + 10.9 * cases.TCLK, abs=1e-12)
+    start, stop = timing.decision(10), timing.decision(18)
+    assert list(timing.decisions_between(start, stop)) == list(range(10, 18))
+    assert list(timing.decisions_between(start + 1e-12, stop - 1e-12)) == list(range(10, 18))
+
+
+@pytest.mark.parametrize("centre, side", [(0.95, 0.09), (0.09, 0.95)])
+def test_rejection_known_answer(tmp_path, capsys, centre, side):
+    print(f"rejection with gains {centre} and {side}")
+    cases.filter_record(tmp_path, cases.FC, (centre, side))
+    figures, code, _ = run_post(capsys, "rejection", tmp_path)
+    assert code == 0
+    assert figures["phase_errors"] == 0
+    assert figures["rejection_db"] == pytest.approx(20 * np.log10(centre / side), abs=1e-3)
+    assert figures["gain_fc_db"] == pytest.approx(20 * np.log10(centre), abs=1e-3)
+    assert figures["vin_fc_peak_mv"] == pytest.approx(20.0, abs=1e-2)
+
+
+def test_rejection_window_from_the_plan(tmp_path, capsys):
+    print("rejection over a 16-cycle window")
+    cases.filter_record(tmp_path, cases.FC, (0.95, 0.09), cycles=16)
+    figures, code, _ = run_post(capsys, "rejection", tmp_path)
+    assert code == 0
+    assert figures["rejection_db"] == pytest.approx(20 * np.log10(0.95 / 0.09), abs=1e-3)
+
+
+def test_rejection_prints_only_phase_errors(tmp_path, capsys):
+    print("rejection record with a skipped phase")
+    cases.filter_record(tmp_path, cases.FC, (0.95, 0.09), phase_faults={"jumps": {100: 2}})
+    figures, code, _ = run_post(capsys, "rejection", tmp_path)
+    assert code == 0
+    assert figures == {"phase_errors": 1}
+
+
+def test_path_array_without_phases(tmp_path, capsys):
+    print("path array record, phases from sources")
+    cases.filter_record(tmp_path, cases.FC, (0.95, 0.09), phase_faults={"jumps": {100: 2}})
+    (tmp_path / "phases.txt").unlink()
+    figures, code, _ = run_post(capsys, "path_array", tmp_path)
+    assert code == 0
+    assert "phase_errors" not in figures
+    assert figures["rejection_db"] == pytest.approx(20 * np.log10(0.95 / 0.09), abs=1e-3)
+
+
+@pytest.mark.parametrize("gain90, gain10", [(0.96, 0.90), (0.90, 0.96)])
+def test_centre_gain_spread_either_order(tmp_path, capsys, gain90, gain10):
+    print(f"centre gains {gain90} and {gain10}")
+    cases.filter_record(tmp_path, 90e3, (gain90, 0), suffix="90", side=False)
+    cases.filter_record(tmp_path, 10e3, (gain10, 0), suffix="10", side=False)
+    figures, code, _ = run_post(capsys, "centre_gain", tmp_path)
+    assert code == 0
+    assert figures["phase_errors"] == 0
+    assert figures["gain_90k_db"] == pytest.approx(20 * np.log10(gain90), abs=1e-3)
+    assert figures["gain_10k_db"] == pytest.approx(20 * np.log10(gain10), abs=1e-3)
+    assert figures["gain_spread_db"] == pytest.approx(abs(20 * np.log10(gain90 / gain10)), abs=1e-3)
+
+
+@pytest.mark.parametrize("suffix", ["90", "10"])
+def test_centre_gain_checks_both_records(tmp_path, capsys, suffix):
+    print(f"phase fault at {suffix} kHz")
+    for centre, name in ((90e3, "90"), (10e3, "10")):
+        faults = {"overrides": {200: [1, 2, 3]}} if name == suffix else None
+        cases.filter_record(tmp_path, centre, (0.95, 0), suffix=name, side=False, phase_faults=faults)
+    figures, code, _ = run_post(capsys, "centre_gain", tmp_path)
+    assert code == 0
+    assert figures == {"phase_errors": 1}
+
+
+@pytest.mark.parametrize("idle, trim", [(13.1, 40.0), (40.0, 13.1)])
+def test_supply_after_trim_done(tmp_path, capsys, idle, trim):
+    print(f"supply {idle} uA after trim, {trim} uA during it")
+    cases.supply_record(tmp_path, idle_ua=idle, trim_ua=trim)
+    figures, code, _ = run_post(capsys, "supply", tmp_path)
+    assert code == 0
+    assert list(figures) == ["phase_errors", "idd_ua"]
+    assert figures["idd_ua"] == pytest.approx(idle + 2.0, abs=1e-3)
+
+
+def test_supply_needs_a_carrier_cycle_after_trim(tmp_path, capsys):
+    print("supply record ending four periods after trim_done")
+    cases.supply_record(tmp_path, periods_after=4.5)
+    _, code, error = run_post(capsys, "supply", tmp_path)
+    assert code == 1
+    assert "whole clock periods follow trim_done" in error
+
+
+def test_supply_prints_only_phase_errors(tmp_path, capsys):
+    print("supply record with two phases high")
+    cases.supply_record(tmp_path)
+    cases.write_phases(tmp_path, cases.edge(39.5), 10, faults={"jumps": {25: 0}})
+    figures, code, _ = run_post(capsys, "supply", tmp_path)
+    assert code == 0
+    assert figures == {"phase_errors": 1}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("fc 9.00000E+04\ntclk\n", "cannot read 'tclk'"),
+    ("fc 9.00000E+04\ntclk 1.3e-6us\n", "cannot read"),
+    ("fc 9.00000E+04\nfc 1.0E+04\n", "given twice"),
+    ("fc nan\n", "not a number"),
+    ("fc 9.00000E+04\n", "has no 'tclk'"),
+])
+@pytest.mark.parametrize("bench", ["wake", "rejection", "centre_gain", "supply", "path_array"])
+def test_bad_plans_fail_with_a_message(tmp_path, capsys, bench, text, message):
+    print(f"{bench} plan '{text.strip()}'")
+    for name in ("plan.txt", "plan90.txt", "plan10.txt"):
+        (tmp_path / name).write_text(text)
+    figures, code, error = run_post(capsys, bench, tmp_path)
+    assert code == 1
+    assert error.startswith("error: ") and "Traceback" not in error
+    if bench == "path_array" and message == "has no 'tclk'":
+        message = "has no 't_window'"
+    assert message in error
+    assert figures == {}
+
+
+def test_missing_plan_fails_with_a_message(tmp_path, capsys):
+    print("no plan")
+    _, code, error = run_post(capsys, "wake", tmp_path)
+    assert code == 1
+    assert "no bench plan" in error
