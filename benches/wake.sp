@@ -32,7 +32,8 @@ ccode4 code4 0 5f
 * later; the 50 mV tone starts and peaks midway between two.
 .param coil_lag = {0.25/fc}
 .param settle_periods = 9
-.param t_peak20 = {t_ramp + (done_period + settle_periods + 4 + duty)*tclk}
+.param settle = {settle_periods}
+.param t_peak20 = {t_ramp + (done_period + settle + 4 + duty)*tclk}
 .param t_tone20 = {t_peak20 - 0.25/fc - coil_lag}
 .param t_end20 = {t_tone20 + 40/fc}
 .param t_tone50 = {t_end20 + 0.5*tclk}

@@ -55,6 +55,37 @@ Counter skipped phases in the whole receiver
   Fix: the receiver benches integrate with gear at trtol 1 and a maximum step
   of tclk/56 (spice/ow_bench.spice). This costs run time; see below.
 
+Counter skipped phases at the benches' setting
+  Cause: in a closed master latch that holds against its input, both the
+  master and the slave of bit 2 flipped in the first time step after the
+  rising corner of the clock source, 0.4 ns into the edge, before any internal
+  clock had moved. The step into that corner was 82 ns (ff_hot, 80 kHz, 40 %
+  duty, maximum step tclk/56 = 223 ns). The same clocks failed with reltol
+  1e-3, vntol 1e-6, gmin 1e-15, trapezoidal integration and KLU, so the
+  tolerances were not the cause.
+  Fix: the maximum step is capped at 20 ns (spice/ow_bench.spice), which gave
+  no error in 60 clocks of the clock generator at ff_hot and 80 kHz, where
+  every other setting gave 6 to 11. The cap changes nothing at 720 kHz, where
+  tclk/56 is 24.8 ns. Two circuit changes were tried and dropped: latch
+  windows opened 25 to 50 ns after each clock edge (still 1 to 3 errors in 150
+  clocks at ff_hot with the benches' setting, and 12 to 49 at tt and ss_cold
+  with gear at trtol 7), and a clock source made of a sine through a kit
+  buffer, which removed the source corner but made the counter count
+  irregularly at the benches' setting.
+
+Centre gain lost 1.3 dB on the first extraction of the path array
+  Cause: the outermost phase lines coupled 0.35 to 0.6 fF across open metal2
+  into the floating read bus, vin and top1, and kicked rd once per carrier
+  cycle (-1.48 dB against -0.20 dB on the schematic).
+  Fix: vss metal2 shields between the phase buses and the signal lines;
+  -0.41 dB after the fix (``path_array`` bench, extracted).
+
+Condition runs refused by signoff
+  Cause: ``signoff sim --at NAME=...`` checks that the deck names
+  ``{NAME}`` on its own; a parameter used only inside a longer expression is
+  refused.
+  Fix: the wake deck copies ``settle_periods`` into a parameter of its own.
+
 Blocks
 ------
 
@@ -129,6 +160,14 @@ DAC string too costly to simulate
   mid-rail by symmetry; 83 resistors in all. The step moves from 3.9991 to
   3.9993 mV at tt and stays within 0.3 % of vdd/450 at the corners
   (``dac`` bench).
+
+Hot leakage into C1 and C2 above budget
+  Cause: each of top1 and top2 had two full NMOS drains and two full PMOS
+  drains, 11.9 pA each at ff_hot against the 10 pA budget.
+  Fix: top1, top2 and rd each sit in diffusion shared by two gates, and the
+  NMOS switches are 0.35 um long to share one gate pitch with the PMOS; 4.7 pA
+  at ff_hot with every switch open (a static run on the schematic and on the
+  extracted array).
 
 CPU cost
 --------
