@@ -213,3 +213,13 @@ window ended a rounding error past the record. Every other failing item was
 on signoff/pending, and the follower fault was caught. The measurement was
 fixed afterwards (its post-processing, rerun on that run's own waveforms, gives
 0.62, 0.01 and 1.45 dB); the whole CI was not run again.
+
+CI of the drawn array and the phase checks
+------------------------------------------
+
+``HOME=$(mktemp -d) bash .ci/run`` in a fresh clone on eight cores took
+1 h 19 min wall and 29,945 s user time (499 CPU-minutes, ``/usr/bin/time -v``),
+against 876 CPU-minutes for the first circuit's CI. Five other ngspice runs
+shared the machine for part of that time. It ended SIGNOFF FAIL: the centre-gain,
+wake and supply runs showed phase errors, so they printed no other figure. Those
+rows are now in signoff/pending.

@@ -124,7 +124,7 @@ code and documents, and by short runs of its blocks and of the analog core.
        (ff_hot, 80 kHz, 40 % duty: 40 phase errors in 196 clocks at the
        benches' setting), so a figure could come from a broken run.
      - serious
-     - FIX_F1
+     - Every receiver bench prints phase_errors and no other figure when it is not zero; project rows hold it at 0. The counter itself still errs (about one skip in 400 clocks at the 20 ns step cap) and is open in signoff/pending.
      - Project rows ``*_phase_errors`` on rejection, centre_gain, wake and
        supply at every corner; the ``clockgen`` bench at 80 and 720 kHz,
        40 and 60 % duty.
@@ -132,7 +132,7 @@ code and documents, and by short runs of its blocks and of the analog core.
      - A whole CI cost 876 CPU-minutes (2 h 09 min on eight cores), past
        CI's 120 minutes, and far past it on two cores.
      - serious
-     - FIX_F2
+     - KLU, a 20 ns step cap and shorter records. The CI of this change took 499 CPU-minutes, still above the budget (signoff/pending, cpu_budget).
      - CPU, time points and iterations before and after in
        doc/design_notes.rst.
    * - F3
@@ -161,25 +161,25 @@ code and documents, and by short runs of its blocks and of the analog core.
      - The comparator strobe rose 0.2 to 0.6 ns before the read switch was
        off, and its kick pulled rd by 9 mV at tt.
      - moderate
-     - FIX_F6
+     - Open: the strobe still starts 0.3 ns before the read switch is off (signoff/pending).
      - ``path_transient`` bench (strobe_lead_90k_ns, strobe_lead_10k_ns).
    * - F7
      - A supply step after the trim moves the threshold by about half the
        step until the filter catches up.
      - serious for the product, no row
-     - FIX_F7
+     - Open: the supply-step runs have parameters in the wake bench but have not been run (signoff/pending).
      - ``supply_step`` runs of the wake bench, recorded in the datasheet.
    * - F8
      - Hot leakage of 11.9 pA from each of top1 and top2 against the 10 pA
        budget, and a pedestal of -9.0 mV at ff_hot and 10 kHz.
      - moderate
-     - FIX_F8
+     - Shared diffusion on top1, top2 and rd; 4.7 pA at ff_hot in a static run.
      - ``path_transient`` bench at ff_hot, 10 and 90 kHz.
    * - F9
      - Trimmed at one supply and run at the other, the threshold moves with
        the chain's offset.
      - moderate
-     - FIX_F9
+     - Open: the cross-supply runs have parameters in the wake bench but have not been run (signoff/pending).
      - ``wake`` runs trimmed at 1.62 V and run at 1.98 V, and the reverse,
        with the chain offset at +-3 sigma; recorded in the design notes.
    * - F10
