@@ -33,6 +33,7 @@ set polydegree = 1
 
 * 90 kHz, with the phases at 10 points per clock period
 run
+rusage traniter tranpoints
 set tran = $curplot
 wrdata wave90.txt v(vin) v(vmid) v(xdut.vout)
 let ph0 = v(xdut.ph0)
@@ -68,6 +69,7 @@ setplot {$tran}
 alterparam fc = 10k
 reset
 run
+rusage traniter tranpoints
 set tran = $curplot
 wrdata wave10.txt v(vin) v(vmid) v(xdut.vout)
 let ph0 = v(xdut.ph0)

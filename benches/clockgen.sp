@@ -7,7 +7,11 @@ ow_clockgen phases, reset, recovery and supply current
 .param release = {first_edge + release_clocks*per + duty*per + (1-duty)*per/2}
 .param ramp_start = 0
 .param reset_start = 0
-.param illegal = 0
+.param preset = 0 start = 0
+.param b0 = {floor(start) - 2*floor(start/2)}
+.param b1 = {floor(start/2) - 2*floor(start/4)}
+.param b2 = {floor(start/4) - 2*floor(start/8)}
+.param b3 = {floor(start/8) - 2*floor(start/16)}
 
 * Supply ramp; the comparator that loads strobe has its own source
 vsupply vdd 0 pwl(0 {ramp_start*vdd} 10u {vdd})
@@ -46,11 +50,15 @@ vloadp load_inp 0 {vdd/2+0.01}
 vloadn load_inn 0 {vdd/2}
 xstrobeload vdd_load vss load_inp load_inn strobe fire ow_comparator
 
-* Illegal counter state 1010 for the recovery run (all nodes at 0 for the supply-ramp runs)
-.ic v(xdut.q0)={illegal*vdd} v(xdut.qb0)=0 v(xdut.master0)={illegal*vdd} v(xdut.master_n0)=0
-.ic v(xdut.q1)=0 v(xdut.qb1)={illegal*vdd} v(xdut.master1)=0 v(xdut.master_n1)={illegal*vdd}
-.ic v(xdut.q2)={illegal*vdd} v(xdut.qb2)=0 v(xdut.master2)={illegal*vdd} v(xdut.master_n2)=0
-.ic v(xdut.q3)=0 v(xdut.qb3)={illegal*vdd} v(xdut.master3)=0 v(xdut.master_n3)={illegal*vdd}
+* Counter start state q3 q2 q1 q0 = start for the recovery runs (all nodes at 0 for the supply-ramp runs)
+.ic v(xdut.q0)={preset*b0*vdd} v(xdut.qb0)={preset*(1-b0)*vdd} v(xdut.slave_n0)={preset*(1-b0)*vdd}
+.ic v(xdut.master0)={preset*b0*vdd} v(xdut.master_n0)={preset*(1-b0)*vdd}
+.ic v(xdut.q1)={preset*b1*vdd} v(xdut.qb1)={preset*(1-b1)*vdd} v(xdut.slave_n1)={preset*(1-b1)*vdd}
+.ic v(xdut.master1)={preset*b1*vdd} v(xdut.master_n1)={preset*(1-b1)*vdd}
+.ic v(xdut.q2)={preset*b2*vdd} v(xdut.qb2)={preset*(1-b2)*vdd} v(xdut.slave_n2)={preset*(1-b2)*vdd}
+.ic v(xdut.master2)={preset*b2*vdd} v(xdut.master_n2)={preset*(1-b2)*vdd}
+.ic v(xdut.q3)={preset*b3*vdd} v(xdut.qb3)={preset*(1-b3)*vdd} v(xdut.slave_n3)={preset*(1-b3)*vdd}
+.ic v(xdut.master3)={preset*b3*vdd} v(xdut.master_n3)={preset*(1-b3)*vdd}
 
 * Integrate with gear and a tight truncation error. With the defaults, steps of a few ns cross
 * the latch clocks in one go: the trapezoidal rule rings on the latch nodes and flips them, and
@@ -228,54 +236,72 @@ while run < 2
   let run = run + 1
 end
 
-* Start from the illegal state 1010 with the supply up and rst_n high
-echo "run 720 kHz, 50% duty, from the illegal state 1010"
+* Start from each of the 16 states with the supply up and rst_n high
 alterparam per = 1.38888889u
 alterparam duty = 0.5
 alterparam ramp_start = 1
 alterparam reset_start = 1
-alterparam illegal = 1
-reset
-let per = 1/720e3
-let stop = 20*per
-let step_max = per/200
-tran 0.1n $&stop 0 $&step_max
+alterparam preset = 1
+set start = 0
+set recover_worst = 0
+set recover_mismatch = 0
+set recover_late = 0
+repeat 16
+  alterparam start = $start
+  reset
+  let per = 1/720e3
+  let stop = 14*per
+  let step_max = per/200
+  tran 0.1n $&stop 0 $&step_max
 
-* Read the state in each high half and count clocks until it is legal and the phases run in order
-let vmid = v(vdd)[0]/2
-let recover_clocks = 99
-let recover_errors = 0
-let previous = -1
-let m = 0
-while m < 18
-  let centre = per/4 + (m + 0.25)*per
-  let window = (time ge centre - 0.05*per) * (time le centre + 0.05*per)
-  let q0 = (mean(v(xdut.q0)*window)/mean(window)) gt vmid
-  let q1 = (mean(v(xdut.q1)*window)/mean(window)) gt vmid
-  let q2 = (mean(v(xdut.q2)*window)/mean(window)) gt vmid
-  let q3 = (mean(v(xdut.q3)*window)/mean(window)) gt vmid
-  let legal = (abs(q0 - q1) + abs(q1 - q2) + abs(q2 - q3)) le 1
-  let high = 0
-  let phase = -1
-  let k = 0
-  while k < 8
-    let on = (mean(v(ph$&k)*window)/mean(window)) gt vmid
-    let high = high + on
-    let phase = phase + on*(k + 1)
-    let k = k + 1
-  end
-  if legal and (recover_clocks gt m)
-    let recover_clocks = m
-  end
-  if recover_clocks le m
+  * Clocks to the legal cycle from each start, by the state walk of scripts/clockgen_states.py
+  compose walk values 0 0 1 0 3 5 3 0 0 2 1 4 0 2 0 0
+
+  * Count every wrong period from the first clock: an illegal state, other than one
+  * phase high, or a phase that does not follow a legal previous one
+  let vmid = v(vdd)[0]/2
+  let wrong = 0
+  let late = 0
+  let previous = -1
+  let m = 0
+  while m < 12
+    let centre = per/4 + (m + 0.25)*per
+    let window = (time ge centre - 0.05*per) * (time le centre + 0.05*per)
+    let q0 = (mean(v(xdut.q0)*window)/mean(window)) gt vmid
+    let q1 = (mean(v(xdut.q1)*window)/mean(window)) gt vmid
+    let q2 = (mean(v(xdut.q2)*window)/mean(window)) gt vmid
+    let q3 = (mean(v(xdut.q3)*window)/mean(window)) gt vmid
+    let legal = (abs(q0 - q1) + abs(q1 - q2) + abs(q2 - q3)) le 1
+    let high = 0
+    let phase = -1
+    let k = 0
+    while k < 8
+      let on = (mean(v(ph$&k)*window)/mean(window)) gt vmid
+      let high = high + on
+      let phase = phase + on*(k + 1)
+      let k = k + 1
+    end
     let expected = previous + 1 - 8*floor((previous + 1)/8)
-    let recover_errors = recover_errors + (legal eq 0) + (high ne 1) + ((previous ge 0) and (phase ne expected))
-    let previous = phase
+    let bad = ((legal eq 0) + (high ne 1) + ((previous ge 0) * (phase ne expected))) gt 0
+    let wrong = wrong + bad
+    let late = late + bad*(m ge 8)
+    let previous = -1 + (bad eq 0)*(phase + 1)
+    let m = m + 1
   end
-  let m = m + 1
+  let walked = walk[$start]
+  echo "start $start: $&wrong wrong periods, walk $&walked"
+  let worst = $recover_worst + (wrong gt $recover_worst)*(wrong - $recover_worst)
+  let mismatch = $recover_mismatch + abs(wrong - walked)
+  let late_total = $recover_late + late
+  let following = $start + 1
+  set recover_worst = "$&worst"
+  set recover_mismatch = "$&mismatch"
+  set recover_late = "$&late_total"
+  set start = "$&following"
 end
-echo "recover_clocks = $&recover_clocks"
-echo "recover_errors = $&recover_errors"
+echo "recover_worst_clocks = $recover_worst"
+echo "recover_walk_mismatch = $recover_mismatch"
+echo "recover_late_errors = $recover_late"
 .endc
 
 .end

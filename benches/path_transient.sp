@@ -3,7 +3,8 @@ Pedestal, injection, leakage and strobe timing of the path array in the receiver
 .include $ROOT/spice/ow_coil.spice
 .include $ROOT/spice/ow_bench.spice
 
-* analog core with the threshold held at code 20 by kit tie cells
+* analog core with the threshold held at code 20 by kit tie cells; the C1 and C2
+* tops of path 0 carry the names of the extracted array (xpath0_top1, xpath0_top2)
 xdut vdd 0 vin vmid clk_in rst_n fire low low low high low high ow_core
 xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
 cfire fire 0 5f
@@ -19,7 +20,7 @@ vquiet emf vmid 0
 xcoil emf vin vmid ow_coil fc={fc} q={q}
 
 .save v(vdd) v(vin) v(vmid) v(xdut.ph0) v(xdut.phb0) v(xdut.ph1) v(xdut.strobe)
-+ v(xdut.xpaths.xpath0.top1) v(xdut.xpaths.xpath0.top2)
++ v(xdut.xpaths.xpath0_top1) v(xdut.xpaths.xpath0_top2)
 .tran {tclk/100} {t_stop} 0 {tmax}
 
 .control
@@ -53,8 +54,8 @@ while cycle < 2
   let strobe_lead_ns = (strobe_start - read_off)*1e9
 
   * Average the pedestal on C2 of path 0 over the last carrier cycle
-  let c2_above = v(xdut.xpaths.xpath0.top2) - v(vmid)
-  let c1_above = v(xdut.xpaths.xpath0.top1) - v(vin)
+  let c2_above = v(xdut.xpaths.xpath0_top2) - v(vmid)
+  let c1_above = v(xdut.xpaths.xpath0_top1) - v(vin)
   let t1 = t_stop - 1/fc
   meas tran pedestal_v avg c2_above from=$&t1 to=$&t_stop
 
@@ -69,8 +70,8 @@ while cycle < 2
   meas tran share_end when v(xdut.ph1)=$&low fall=1 td=$&t0
   let droop_a = share_end + 0.5*tclk
   let droop_b = share_end + 5.5*tclk
-  meas tran top2_a find v(xdut.xpaths.xpath0.top2) at=$&droop_a
-  meas tran top2_b find v(xdut.xpaths.xpath0.top2) at=$&droop_b
+  meas tran top2_a find v(xdut.xpaths.xpath0_top2) at=$&droop_a
+  meas tran top2_b find v(xdut.xpaths.xpath0_top2) at=$&droop_b
   let droop = (top2_b - top2_a)/(droop_b - droop_a)
 
   let pedestal_mv = pedestal_v*1e3

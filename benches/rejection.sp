@@ -31,6 +31,7 @@ xcoil emf vin vmid ow_coil fc={fc} q={q}
 .control
 set num_threads=1
 run
+rusage traniter tranpoints
 set tran = $curplot
 wrdata wave.txt v(vin) v(vmid) v(xdut.vout)
 

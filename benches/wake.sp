@@ -46,9 +46,10 @@ ccode4 code4 0 5f
 
 * coil with 20 mV, then 50 mV at vin, cold end at vmid
 * vend20 cancels the 20 mV tone from t_end20, a whole number of cycles after its start.
-vtone20 emf20 field_off sin(0 {0.020/q} {fc} {t_tone20})
-vend20 emf50 emf20 sin(0 {-0.020/q} {fc} {t_end20})
-vtone50 emf emf50 sin(0 {0.050/q} {fc} {t_tone50})
+.param a20 = 0.020 a50 = 0.050
+vtone20 emf20 field_off sin(0 {a20/q} {fc} {t_tone20})
+vend20 emf50 emf20 sin(0 {-a20/q} {fc} {t_end20})
+vtone50 emf emf50 sin(0 {a50/q} {fc} {t_tone50})
 xcoil emf vin cold ow_coil fc={fc} q={q}
 
 * Conditions for single runs, all zero in sign-off: an input offset in place of
@@ -56,6 +57,13 @@ xcoil emf vin cold ow_coil fc={fc} q={q}
 .param offset = 0 trim_field = 0
 .param t_field_end = {t_reset + floor((done_period - reset_periods - 16)/8)/fc}
 voffset cold vmid {offset}
+
+* Supply change after the trim, none in sign-off: supply_step volts from step_start
+* to step_end, in clock periods after the edge that raises trim_done
+.param step_start = 100 step_end = 200
+.param supply_step = 0
+.param t_step = {t_ramp + (done_period + step_start)*tclk}
+.param t_back = {t_ramp + (done_period + step_end)*tclk}
 vfield field cold sin(0 {trim_field/q} {fc} {t_reset})
 vfieldend field_off field sin(0 {-trim_field/q} {fc} {t_field_end})
 
@@ -67,6 +75,7 @@ vfieldend field_off field sin(0 {-trim_field/q} {fc} {t_field_end})
 .control
 set num_threads=1
 run
+rusage traniter tranpoints
 set tran = $curplot
 let vth = v(xdut.xcore.vth)
 let vout = v(xdut.xcore.vout)

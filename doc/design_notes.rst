@@ -169,6 +169,77 @@ Hot leakage into C1 and C2 above budget
   at ff_hot with every switch open (a static run on the schematic and on the
   extracted array).
 
+Clock generator
+---------------
+
+Closed latches flipped in one time point
+  Cause: every latch of the Johnson counter held its state through a minimum
+  inverter and a transmission gate, on a bare node of a few fF. At a coarse
+  step that holds a switching clock gate, Newton's iterations pass through
+  states in which closed latches have flipped, and with one step many times a
+  latch's regeneration time the flipped state is also a solution of the
+  integration formula, so the run goes on from it. In a rejection run at
+  ss_cold, 720 kHz and gear at trtol 7 (weak keepers, no storage capacitors),
+  the slave of bit 1 and the master and slave of bit 2 changed in the step of
+  580.96 to 584.47 ns after an edge, while both latch clocks were still off:
+  the state went from 1000 to 1110, and the run made 28 phase errors in 384
+  periods. At the benches' earlier setting (gear, trtol 1, steps up to 20 ns)
+  the CI run of the drawn array made 1 to 3 phase errors in each centre-gain
+  run and in 4 of 9 wake runs.
+  Fix: each latch keeps its state through a weak keeper (0.42/2 um; the
+  slave's from an inverter of its own), and each storage node carries 50 fF of
+  MIM, written in about 0.5 ns. The table gives the rejection run at ss_cold,
+  720 kHz and 40 % duty (``signoff sim``, extracted array), and the
+  centre-gain runs, for each latch and setting.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Latches
+       - Setting (maximum step)
+       - Phase errors
+       - Figure
+       - CPU-s
+     * - weak keepers, bare nodes
+       - gear, trtol 1 (min(tclk/56, 20 ns))
+       - 0 of 384
+       - rejection 21.963 dB
+       - 952
+     * - weak keepers, bare nodes
+       - gear, trtol 7 (tclk/56)
+       - 28 of 384
+       - none printed
+       - 373
+     * - weak keepers, bare nodes
+       - trapezoidal, trtol 7 (tclk/56)
+       - 2 of 384; centre gain at ff_hot 475 of 768
+       - none printed
+       - 244
+     * - weak keepers, 50 fF nodes
+       - gear, trtol 7 (tclk/56)
+       - 0 of 384
+       - rejection 21.959 dB
+       - 404
+     * - weak keepers, 50 fF nodes
+       - trapezoidal, trtol 7 (tclk/56)
+       - 0 of 384; centre gain 0 of 768 at ss_cold and at ff_hot
+       - rejection 21.966 dB; centre-gain spread 0.007 dB (ss_cold),
+         0.033 dB (ff_hot)
+       - 247
+
+  The receiver benches now integrate with the trapezoidal rule at trtol 7,
+  KLU, and a maximum step of tclk/56; ``set xtrtol=7`` keeps trtol at 7 in
+  the decks with XSPICE bridges.
+
+Strobe rose before the read switch was off
+  Cause: strobe was one inverter from clk, and the phase lines two gates and a
+  30 fF load; at ff_hot the strobe started 0.3 ns before the read switch of
+  path 0 was off (``path_transient``, three-cycle run).
+  Fix: strobe passes through 100 kOhm of poly and 50 fF of MIM and two
+  inverters. At ff_hot, where that delay is shortest, strobe now starts 3.1 ns
+  after the read switch is off at 90 kHz (``path_transient``, ff_hot, at
+  602.5 us).
+
 CPU cost
 --------
 

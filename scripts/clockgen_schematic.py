@@ -24,6 +24,16 @@ LENGTH = 0.15
 DELAY_LENGTH = 250
 DELAY_SIDE = 7
 
+# Weak latch keepers: 0.42/2 um, a tenth of a minimum inverter's drive
+KEEPER_W, KEEPER_L = 0.42, 2
+
+# Latch storage nodes: 50 fF of MIM each, written in about 0.5 ns
+STORE_SIDE = 5
+
+# Strobe delay: 100 kOhm, 50 fF, about 3 ns after the phases fall
+STROBE_LENGTH = 100
+STROBE_SIDE = 5
+
 # Johnson decode: phase k is high for state a_k and b_k
 DECODE = [
     ("qb0", "qb3"),
@@ -155,11 +165,18 @@ def build():
     # Buffer clock and reset
     row = Cell(sheet, "CK", 0, -400)
     sheet.text("clock and reset buffers", 0, -520)
-    sheet.text("clk drives eight phase gates and strobe", 0, -490, 0.2)
+    sheet.text("clk drives eight phase gates and, through an RC delay, strobe", 0, -490, 0.2)
     row.inverter("clk_in", "clk_n")
     row.inverter("clk_n", "clk", N_DRIVE, P_DRIVE)
-    row.inverter("clk", "strobe", N_DRIVE, P_DRIVE)
     row.inverter("rst_n", "reset", 2 * N_MIN, 2 * P_MIN)
+
+    # Delay strobe past the read switches
+    sheet.text("strobe rises about 3 ns after clk falls, once every read switch is off", 0, -560, 0.2)
+    row.inverter("clk", "strobe_early")
+    row.inverter("strobe_rc", "strobe_n")
+    row.inverter("strobe_n", "strobe", N_DRIVE, P_DRIVE)
+    sheet.resistor("RSTROBE", "strobe_early", "strobe_rc", STROBE_LENGTH, 2800, -400)
+    sheet.capacitor("CSTROBE", "strobe_rc", STROBE_SIDE, 2800, -300)
 
     # Make non-overlapping latch clocks
     latch = Cell(sheet, "NO", 1200, -400)
@@ -180,6 +197,9 @@ def build():
 
     # Place flip-flops
     sheet.text("The slave input has an inverter of its own, so that opening the slave cannot pull the master's hold loop.", 0, -200, 0.2)
+    sheet.text("Each latch holds through a weak keeper (0.42/2 um). With minimum keepers, a closed latch", 0, -175, 0.2)
+    sheet.text("flipped in simulation in the first step after a clock edge at steps of 20 to 30 ns.", 0, -150, 0.2)
+    sheet.text("Each storage node also carries 50 fF, so that one coarse step cannot swing it past mid-supply.", 0, -125, 0.2)
     for bit in range(4):
         y = bit * PITCH_Y * 2
         sheet.text(f"bit {bit}: falling-edge master-slave flip-flop, reset to 0, minimum logic", 0, y - 80)
@@ -187,13 +207,16 @@ def build():
         flop.inverter(DATA[bit], f"data_n{bit}")
         flop.gate_pass(f"data_n{bit}", f"master_n{bit}", "master_clk", "master_clk_n")
         flop.nor2(f"master_n{bit}", "reset", f"master{bit}", f"master_stack{bit}")
-        flop.inverter(f"master{bit}", f"hold{bit}")
+        flop.inverter(f"master{bit}", f"hold{bit}", KEEPER_W, KEEPER_W, KEEPER_L)
         flop.gate_pass(f"hold{bit}", f"master_n{bit}", "master_clk_n", "master_clk")
         flop.inverter(f"master{bit}", f"slave_in{bit}")
         flop.gate_pass(f"slave_in{bit}", f"slave_n{bit}", "slave_clk", "slave_clk_n")
         flop.nor2(f"slave_n{bit}", "reset", f"q{bit}", f"slave_stack{bit}")
         flop.inverter(f"q{bit}", f"qb{bit}")
-        flop.gate_pass(f"qb{bit}", f"slave_n{bit}", "slave_clk_n", "slave_clk")
+        flop.inverter(f"q{bit}", f"slave_hold{bit}", KEEPER_W, KEEPER_W, KEEPER_L)
+        flop.gate_pass(f"slave_hold{bit}", f"slave_n{bit}", "slave_clk_n", "slave_clk")
+        sheet.capacitor(f"CM{bit}", f"master_n{bit}", STORE_SIDE, 2000, y)
+        sheet.capacitor(f"CS{bit}", f"slave_n{bit}", STORE_SIDE, 2150, y)
 
     # Gate bit 2 for self-correction
     sheet.text("d2 = q1 and (q0 or q2): clears the illegal cycle", 1900, 2 * PITCH_Y * 2 - 80)
@@ -221,7 +244,7 @@ def main():
     sheet = build()
     header = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     OUTPUT.write_text("\n".join(header + sheet.lines) + "\n")
-    print(f"{sheet.count} transistors, 2 resistors, 2 capacitors")
+    print(f"{sheet.count} transistors, 3 resistors, 11 capacitors")
     return 0
 
 

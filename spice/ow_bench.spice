@@ -6,7 +6,7 @@
 * 40 % duty: the shortest phase for the follower, and the hardest case for the counter
 .param duty = 0.4
 
-* Supply change after the trim: none unless a run sets supply_step
+* Supply change: none unless the including deck sets supply_step, t_step and t_back
 .param supply_step = 0 t_step = 1 t_back = 2 step_time = 2u
 
 * supply ramp, clock and reset through their source impedances
@@ -24,9 +24,9 @@ rreset reset rst_n 1k
 .csparam t_clock = {t_ramp}
 .csparam t_reset = {t_reset}
 
-* Integrate with gear at trtol 1, KLU, and a maximum step of tclk/56 but never
-* above 20 ns. Above 20 ns, at 80 kHz, a latch of the counter that holds against
-* its input flipped in the first step after a clock-source corner.
-.param tmax = {min(tclk/56, 20n)}
-.option method=gear trtol=1 reltol=2e-3 vntol=1e-5
+* Integrate with the trapezoidal rule at trtol 7, KLU, and a maximum step of tclk/56.
+* The counter's weak keepers and 50 fF storage nodes hold their state at this
+* setting; with minimum keepers and bare nodes a closed latch flipped in one step.
+.param tmax = {tclk/56}
+.option method=trap trtol=7 reltol=2e-3 vntol=1e-5
 .options klu
