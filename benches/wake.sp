@@ -47,14 +47,16 @@ ccode4 code4 0 5f
 * coil with 20 mV, then 50 mV at vin, cold end at vmid
 * vend20 cancels the 20 mV tone from t_end20, a whole number of cycles after its start.
 .param a20 = 0.020 a50 = 0.050
-vtone20 emf20 field_off sin(0 {a20/q} {fc} {t_tone20})
-vend20 emf50 emf20 sin(0 {-a20/q} {fc} {t_end20})
-vtone50 emf emf50 sin(0 {a50/q} {fc} {t_tone50})
+.param amp20 = {a20} amp50 = {a50}
+vtone20 emf20 field_off sin(0 {amp20/q} {fc} {t_tone20})
+vend20 emf50 emf20 sin(0 {-amp20/q} {fc} {t_end20})
+vtone50 emf emf50 sin(0 {amp50/q} {fc} {t_tone50})
 xcoil emf vin cold ow_coil fc={fc} q={q}
 
 * Conditions for single runs, all zero in sign-off: an input offset in place of
 * the chain's, and a field at fc at vin during the trim, ended on a whole cycle
 .param offset = 0 trim_field = 0
+.param field_amp = {trim_field}
 .param t_field_end = {t_reset + floor((done_period - reset_periods - 16)/8)/fc}
 voffset cold vmid {offset}
 
@@ -62,10 +64,12 @@ voffset cold vmid {offset}
 * to step_end, in clock periods after the edge that raises trim_done
 .param step_start = 100 step_end = 200
 .param supply_step = 0
-.param t_step = {t_ramp + (done_period + step_start)*tclk}
-.param t_back = {t_ramp + (done_period + step_end)*tclk}
-vfield field cold sin(0 {trim_field/q} {fc} {t_reset})
-vfieldend field_off field sin(0 {-trim_field/q} {fc} {t_field_end})
+.param step_on = {step_start} step_off = {step_end}
+.csparam supply_step = {supply_step}
+.param t_step = {t_ramp + (done_period + step_on)*tclk}
+.param t_back = {t_ramp + (done_period + step_off)*tclk}
+vfield field cold sin(0 {field_amp/q} {fc} {t_reset})
+vfieldend field_off field sin(0 {-field_amp/q} {fc} {t_field_end})
 
 .save v(vin) v(vmid) v(wake) v(xdut.xcore.vth) v(xdut.xcore.vout) v(trim_done)
 .save v(xdut.xcore.ph0) v(xdut.xcore.ph1) v(xdut.xcore.ph2) v(xdut.xcore.ph3)
@@ -125,6 +129,7 @@ echo "t_tone20 $&t_tone20" >> plan.txt
 echo "t_end20 $&t_end20" >> plan.txt
 echo "t_tone50 $&t_tone50" >> plan.txt
 echo "t_stop $&t_stop" >> plan.txt
+echo "supply_step $&supply_step" >> plan.txt
 quit
 .endc
 .end

@@ -236,9 +236,12 @@ Strobe rose before the read switch was off
   30 fF load; at ff_hot the strobe started 0.3 ns before the read switch of
   path 0 was off (``path_transient``, three-cycle run).
   Fix: strobe passes through 100 kOhm of poly and 50 fF of MIM and two
-  inverters. At ff_hot, where that delay is shortest, strobe now starts 3.1 ns
-  after the read switch is off at 90 kHz (``path_transient``, ff_hot, at
-  602.5 us).
+  inverters. At ff_hot, where that delay is shortest, strobe now starts 2.2 ns
+  after the read switch of path 0 is off at 90 kHz and 3.0 ns after it at
+  10 kHz (``path_transient`` at ff_hot on the extracted array, 48 carrier
+  cycles at each fc). The same run gives the pedestal left in C2 (-0.21 mV at
+  90 kHz, -2.98 mV at 10 kHz), the injection into C1 (0.76 and 0.69 mV) and
+  the hot leakage from C2 (-4.99 and -4.93 pA, inside the 10 pA budget).
 
 CPU cost
 --------

@@ -124,7 +124,11 @@ code and documents, and by short runs of its blocks and of the analog core.
        (ff_hot, 80 kHz, 40 % duty: 40 phase errors in 196 clocks at the
        benches' setting), so a figure could come from a broken run.
      - serious
-     - Every receiver bench prints phase_errors and no other figure when it is not zero; project rows hold it at 0. The counter itself still errs (about one skip in 400 clocks at the 20 ns step cap) and is open in signoff/pending.
+     - Every receiver bench prints phase_errors and no other figure when it
+       is not zero; project rows hold it at 0. The counter's latches hold
+       through weak keepers on 50 fF storage nodes, which keep their state
+       at trapezoidal integration, trtol 7 and tclk/56 (doc/design_notes.rst,
+       Clock generator).
      - Project rows ``*_phase_errors`` on rejection, centre_gain, wake and
        supply at every corner; the ``clockgen`` bench at 80 and 720 kHz,
        40 and 60 % duty.
@@ -161,7 +165,9 @@ code and documents, and by short runs of its blocks and of the analog core.
      - The comparator strobe rose 0.2 to 0.6 ns before the read switch was
        off, and its kick pulled rd by 9 mV at tt.
      - moderate
-     - Open: the strobe still starts 0.3 ns before the read switch is off (signoff/pending).
+     - strobe passes an RC delay (100 kOhm, 50 fF) and two inverters; at
+       ff_hot it starts 2.2 ns (90 kHz) and 3.0 ns (10 kHz) after the read
+       switch of path 0 is off (``path_transient`` at ff_hot).
      - ``path_transient`` bench (strobe_lead_90k_ns, strobe_lead_10k_ns).
    * - F7
      - A supply step after the trim moves the threshold by about half the
@@ -173,7 +179,10 @@ code and documents, and by short runs of its blocks and of the analog core.
      - Hot leakage of 11.9 pA from each of top1 and top2 against the 10 pA
        budget, and a pedestal of -9.0 mV at ff_hot and 10 kHz.
      - moderate
-     - Shared diffusion on top1, top2 and rd; 4.7 pA at ff_hot in a static run.
+     - Shared diffusion on top1, top2 and rd; 4.7 pA at ff_hot in a static
+       run. The transient path bench at ff_hot on the extracted array gives
+       -4.99 pA (90 kHz) and -4.93 pA (10 kHz) from the droop of C2, and a
+       pedestal of -0.21 and -2.98 mV.
      - ``path_transient`` bench at ff_hot, 10 and 90 kHz.
    * - F9
      - Trimmed at one supply and run at the other, the threshold moves with
