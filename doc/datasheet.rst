@@ -14,8 +14,9 @@ k and shares that charge with C2 on phase k + 1, so each path obeys
 v2[n] = K1 vin[n] + K2 v2[n-1] with K1 = 1/8 and K2 = 7/8. A tone at fc is DC to
 every path; a tone at fc + df is attenuated by
 K1 / sqrt(1 + K2^2 - 2 K2 cos(2 pi df / fc)), 20.5 dB at df = fc/4. The
-follower reads C2 of path k on phase k, and the comparator decides at the
-falling edge of clk_in and holds its decision for a clock period.
+follower reads C2 of path k on phase k, and the comparator decides 2 to 3 ns
+after the falling edge of clk_in, once every read switch is off, and holds its
+decision for a clock period.
 
 Power-up sequence
 -----------------
@@ -29,9 +30,10 @@ Power-up sequence
    ``trim_done``. The whole sequence takes 392 clocks, 545 us at 720 kHz.
    ``wake`` stays low until ``trim_done`` is high.
 
-The trim needs the input at mid-rail. Keep the field away during the 545 us:
-a carrier of about 25 mV at fc during the trim lowers the threshold enough to
-let a 20 mV tone fire.
+The trim expects the input at mid-rail. A 25 mV carrier at fc during the
+trim, ended 16 clocks before ``trim_done``, left the threshold one code
+(about 4 mV) higher than without it, and the 20 mV and 50 mV tones were
+still told apart (see Conditions of use).
 
 Ports
 -----
@@ -66,6 +68,89 @@ Ports
    * - code0 to code4
      - output
      - trimmed threshold code
+
+Conditions of use
+-----------------
+
+Each condition below was measured by a ``wake`` run at tt on the extracted
+path array (``signoff sim signoff/ortus_wake.toml wake --corner tt --samples 0``
+with the ``--at`` settings shown, commit 031db06), fc = 90 kHz. The trim ran
+at the start supply; the tones followed it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition (``--at``)
+     - Fires in the 20 mV tone
+     - Missed 50 mV cycles
+     - Wakes before the tones
+   * - none
+     - 0
+     - 0
+     - 0
+   * - supply 10 mV down and back, 100 and 200 clocks after trim_done,
+       inside the 20 mV tone (supply_step=-0.01)
+     - 0
+     - 0
+     - 0
+   * - the same, 20 mV (supply_step=-0.02)
+     - 2
+     - 0
+     - 0
+   * - the same, 50 mV (supply_step=-0.05)
+     - 10
+     - 0
+     - 0
+   * - 50 mV down and back with no signal, the tones 250 clocks after
+       trim_done (supply_step=-0.05, settle_periods=250)
+     - 0
+     - 0
+     - 0
+   * - 25 mV carrier at fc from the release of rst_n to 16 clocks before
+       trim_done (trim_field=0.025); counted on the run's waveforms, because
+       vmid still rang by 0.135 mV when the bench reads the thresholds
+     - 0
+     - 0
+     - 0
+
+So you must keep supply steps after the trim below 10 mV while a carrier is
+present: the threshold follows the supply at once, and the filter's output
+with a time constant of about 64 clocks (eight clocks a sample, K2 = 7/8). A 20 mV step already let a 20 mV tone fire. With no carrier,
+a 50 mV step did not wake the receiver.
+
+Trimmed at one end of the supply range and run at the other, with the chain
+offset at +18 and -18 mV in place of the mismatch (``offset``), a 360 mV change
+12 clocks after trim_done, and the tones 500 clocks later
+(``settle_periods=500``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim at, run at, offset
+     - Fires in the 20 mV tone
+     - Missed 50 mV cycles
+     - Wakes in the 500 clocks after the change
+   * - 1.98 V, 1.62 V, +18 mV
+     - 0
+     - 0
+     - 132
+   * - 1.98 V, 1.62 V, -18 mV
+     - 0
+     - 0
+     - 124
+   * - 1.62 V, 1.98 V, +18 mV
+     - 0
+     - 3 (an open item)
+     - 0
+   * - 1.62 V, 1.98 V, -18 mV
+     - 0
+     - 0
+     - 0
+
+The wakes after the change come from the step itself, 360 mV in 2 us. Trimmed
+at 1.62 V with +18 mV of offset and run at 1.98 V, the 50 mV tone missed three
+cycles, because the DAC's taps grow with the supply while the offset does not.
+Trim again after any supply change larger than 10 mV.
 
 Results
 -------

@@ -243,6 +243,121 @@ Strobe rose before the read switch was off
   90 kHz, -2.98 mV at 10 kHz), the injection into C1 (0.76 and 0.69 mV) and
   the hot leakage from C2 (-4.99 and -4.93 pA, inside the 10 pA budget).
 
+Conditions after the trim
+-------------------------
+
+Supply steps during a carrier fire the comparator
+  Seen: ``wake`` at tt (commit 031db06) with the supply stepped down and back
+  100 and 200 clocks after trim_done, inside the 20 mV tone: 10 mV gave no
+  fire, 20 mV gave 2 fires and 50 mV gave 10. With no carrier, a 50 mV step
+  gave no wake. The cause is the one the review gives: vth follows the supply
+  at once, the filter's output only with its 64-clock time constant.
+  Fix: none in the circuit (a replica path would slow every trim trial to
+  about 60 clocks). The datasheet limits supply steps after the trim to
+  10 mV while a carrier is present, and asks for a new trim after larger
+  changes.
+
+Trimmed at 1.62 V and run at 1.98 V, the 50 mV tone missed cycles
+  Seen: ``wake`` at tt with the chain offset set to +18 mV (``offset``),
+  trimmed at 1.62 V and the supply raised to 1.98 V 12 clocks after
+  trim_done, the tones 500 clocks later: 3 cycles of the 50 mV tone after the
+  40th did not fire. With -18 mV, and trimmed at 1.98 V and run at 1.62 V with
+  either offset, the 20 mV tone never fired and no 50 mV cycle was missed;
+  the 360 mV step itself woke the receiver 124 and 132 times in the runs
+  going down, none going up.
+  Cause (an estimate from the run's figures, not a separate run): the DAC's
+  taps scale with the supply. The trim left vth 46.8 mV above vmid at 1.62 V
+  against a trip point 16.2 mV above it; at 1.98 V the tap is about 22 % larger,
+  57.2 mV, while the offset does not scale, so vth stands about 41 mV above the
+  trip point. The 50 mV tone reaches the decisions at about 0.95 x 0.924 of
+  its peak (centre gain, and the peak midway between two decisions), 44 mV,
+  which leaves about 3 mV for the comparator's offset and kick.
+  Fix: not made; the case is open in signoff/pending (cross_supply_wake).
+  The datasheet asks for a new trim after any supply change above 10 mV.
+
+A 25 mV field at fc during the trim
+  Seen: ``wake`` at tt with ``trim_field=0.025``: the post-processing
+  stopped because vmid still rang by 0.135 mV over the threshold window
+  after the field ended (the limit is 0.1 mV). Counted on that run's
+  waveforms with the post-processing's own decision sampling, the run had no
+  wake before the tones, no fire in the 20 mV tone and no missed 50 mV cycle;
+  vth four clocks after trim_done was 31.6 mV above vmid, against a
+  28.0 mV average without the field, one code higher.
+
+Wake runs stopped with "Timestep too small" on voffset
+  Seen: runs stopped at clock edges with the worst error on the branch
+  current of voffset: in the CI run of the drawn array at tt (0.681 ms) and at
+  ss_cold (samples 1 and 3), and at tt with a 2.5 ns maximum step (0.526 ms,
+  ``--at tmax=2.5e-9``). No run at the present setting has stopped (the ten
+  wake runs of the CI run of 031db06 and nine condition runs).
+  Cause, suspected: voffset sits between the coil's cold end and vmid, so its
+  branch current carries the tuning capacitor's current, whose spikes at every
+  switch edge must converge to 1 pA.
+  Fix: not made yet (signoff/pending, wake_bench_fine_step). The proposal is
+  to return the tuning capacitor to vmid and keep the offset and field sources
+  in the EMF chain, which carries only the inductor's current.
+
+Trims spread more widely than the step allows
+  Seen: in the CI run of 031db06 the threshold after the trim stood 26.9 to
+  52.8 mV above the quiet follower output across the wake runs, against 29.2
+  to 33.5 mV in the runs of 7dbe137 that finished. At ff_hot, sample 1, it
+  stood at 52.8 mV (33.5 mV in the earlier run of the same sample), and two
+  cycles of the 50 mV tone after the 40th did not fire (wake_50mv).
+  Cause: not found. Between the two runs the strobe moved 2 to 3 ns after the
+  read switches, the latches and the integration changed. The quiet output
+  is averaged over whole periods and holds the step of about 13 mV that vout
+  takes after each read (seen in the reference runs at tt), while the
+  comparator decides within 3 ns of the read's end; and a comparator decision taken on a few mV at
+  a coarse step can be set by the solver, which the phase check cannot see.
+  Fix: not made yet; wake_50mv is on signoff/pending.
+
+Crossing corners
+----------------
+
+``make crossings`` ran each block's bench at the four crossing corners of
+crossings/ow_crossings.toml on commit 301f8d4 (``signoff sim``, schematics,
+54 CPU-minutes). Every project row of those benches was met at every crossing
+corner; nothing failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, -40 C, 1.98 V
+     - ff, 125 C, 1.62 V
+     - ss, -40 C, 1.62 V, passives low
+     - ff, 125 C, 1.98 V, passives high
+   * - follower phase margin (deg)
+     - 74.5
+     - 68.3
+     - 67.6
+     - 75.2
+   * - sample / share / read switch (kOhm)
+     - 11.5 / 15.6 / 13.0
+     - 11.7 / 16.6 / 13.6
+     - 42.1 / 61.5 / 49.0
+     - 7.5 / 10.0 / 8.4
+   * - read bus (fF), centre gain G
+     - 28.3, 0.968
+     - 28.1, 0.960
+     - 31.8, 0.954
+     - 27.3, 0.969
+   * - DAC tap to vth (kOhm), settling (mV), current (uA)
+     - 83, 0.114, 3.11
+     - 51, 0.061, 3.14
+     - 366, 0.113, 3.40
+     - 26, 0.083, 3.02
+   * - clock: order errors, worst recovery (periods), walk mismatch
+     - 0, 5, 0
+     - 0, 5, 0
+     - 0, 5, 0
+     - 0, 5, 0
+   * - comparator: errors, delay (ns), offset (mV)
+     - 0, 8.1, 1.75
+     - 0, 8.1, -0.25
+     - 0, 18.0, 0.25
+     - 0, 5.6, -0.25
+
 CPU cost
 --------
 
@@ -297,3 +412,95 @@ against 876 CPU-minutes for the first circuit's CI. Five other ngspice runs
 shared the machine for part of that time. It ended SIGNOFF FAIL: the centre-gain,
 wake and supply runs showed phase errors, so they printed no other figure. Those
 rows are now in signoff/pending.
+
+CI after the counter fix
+------------------------
+
+``HOME=$(mktemp -d) bash .ci/run`` in a fresh clone of 031db06, on eight
+cores, took 1 h 19 min wall and 17,619 s user time (294 CPU-minutes,
+``/usr/bin/time -v``). Nine other ngspice runs (the condition runs, the
+crossings and the 0.2 ns references) shared the machine for most of it, so
+the wall time is longer than the CI alone would take. The first circuit's
+fresh-clone CI took 876 CPU-minutes, and the CI of the drawn array (7dbe137)
+499; this one takes 34 % of the first. The budget is 200 CPU-minutes for the
+whole CI once everything is built, 140 of them for the receiver's
+configuration: this CI is 94 CPU-minutes above the whole budget before the
+model and the logic's checks are added, and on two cores it would take about
+2 h 27 min (294 / 2 minutes), past CI's 120 minutes (signoff/pending,
+cpu_budget). Ten wake runs of about 20 CPU-minutes each are two thirds of it.
+
+That run ended SIGNOFF FAIL on one item, wake_50mv at ff_hot, sample 1 (see
+Trims spread more widely than the step allows); it is now on signoff/pending.
+Every other row of the receiver was met, with no phase error in any run. The
+layout configuration did not run, because make stops at the first failing
+``signoff run``.
+
+Time points and Newton iterations of the receiver benches at tt, from
+ngspice's ``rusage`` (before: 4596a6e, gear at trtol 1, maximum step tclk/56,
+50 % duty, ``signoff sim``; after: the CI run of 031db06, trapezoidal at
+trtol 7, KLU, tclk/56, 40 % duty, extracted array):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Clock periods, before / after
+     - Time points, before / after
+     - Iterations, before / after
+     - Per clock period, before / after
+   * - rejection
+     - 477 / 406
+     - 151,717 / 41,633
+     - 589,932 / 185,573
+     - 318 and 1,237 / 103 and 457
+   * - centre_gain (two runs)
+     - 832 / 817
+     - 270,347 / 89,969
+     - 1,035,469 / 390,983
+     - 325 and 1,245 / 110 and 479
+   * - supply
+     - 503 / 430
+     - 160,726 / 44,701
+     - 633,334 / 201,819
+     - 320 and 1,259 / 104 and 469
+   * - wake
+     - 1,340 / 1,201
+     - 414,696 / 125,887
+     - 1,634,700 / 567,294
+     - 309 and 1,220 / 105 and 472
+
+The figures of the same benches, side by side (schematic array before,
+extracted array after; the before column is the landing's CI run of
+4596a6e, 50 % duty, and the CI run of 7dbe137 where it gave a value):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before (tt / ss_cold / ff_hot)
+     - After (tt / ss_cold / ff_hot)
+   * - rejection (dB)
+     - 21.95 / 21.94 / 21.93 (7dbe137)
+     - 21.94 / 21.97 / 21.94
+   * - centre-gain spread (dB)
+     - no value (phase errors, 7dbe137)
+     - 0.030 / 0.007 / 0.033
+   * - threshold after trim above the quiet output, tt without mismatch (mV)
+     - no value (the run stopped, 7dbe137)
+     - 30.35
+
+Setting against a 0.2 ns reference
+----------------------------------
+
+Short whole-core runs (the analog core with tones of 20 mV at fc and
+1.25 fc, 40 clock periods at 720 kHz and 8 at 80 kHz after the release of
+rst_n, schematic array) at the benches' setting and with gear, trtol 1,
+reltol 1e-3 and a 0.2 ns maximum step, at each corner and at 40 and 60 %
+duty. The phase order and every comparator decision were the same in each
+pair; vout differed by at most 0.69 mV just before the read switch
+opened, and by up to 3 mV while rd floats after it, where the trapezoidal
+rule rings on the follower's output (``xmu=0.4`` halved that at 7 % more time
+points). The reference runs took about 7,200 time points per clock period at
+720 kHz. Nine pairs were compared: every corner at 720 kHz and both duties, tt at 80 kHz and both duties, and ss_cold at 80 kHz and 40 %; the pairs at ss_cold, 80 kHz, 60 % and at ff_hot, 80 kHz, did not finish and are not compared. The trimmed code was not compared with a 0.2 ns run: a
+wake record at that step would take hours of CPU (signoff/pending,
+counter_setting_reference).

@@ -136,7 +136,10 @@ code and documents, and by short runs of its blocks and of the analog core.
      - A whole CI cost 876 CPU-minutes (2 h 09 min on eight cores), past
        CI's 120 minutes, and far past it on two cores.
      - serious
-     - KLU, a 20 ns step cap and shorter records. The CI of this change took 499 CPU-minutes, still above the budget (signoff/pending, cpu_budget).
+     - KLU, shorter records, and a counter that holds at trapezoidal
+       integration, trtol 7: the CI of 031db06 took 294 CPU-minutes, a third
+       of 876, still 94 above the 200-minute budget (signoff/pending,
+       cpu_budget).
      - CPU, time points and iterations before and after in
        doc/design_notes.rst.
    * - F3
@@ -173,7 +176,9 @@ code and documents, and by short runs of its blocks and of the analog core.
      - A supply step after the trim moves the threshold by about half the
        step until the filter catches up.
      - serious for the product, no row
-     - Open: the supply-step runs have parameters in the wake bench but have not been run (signoff/pending).
+     - None in the circuit. At tt a 10 mV step down and back during the
+       20 mV tone gave no fire, 20 mV gave 2 and 50 mV gave 10; with no
+       carrier 50 mV gave no wake. The datasheet limits steps to 10 mV.
      - ``supply_step`` runs of the wake bench, recorded in the datasheet.
    * - F8
      - Hot leakage of 11.9 pA from each of top1 and top2 against the 10 pA
@@ -188,7 +193,9 @@ code and documents, and by short runs of its blocks and of the analog core.
      - Trimmed at one supply and run at the other, the threshold moves with
        the chain's offset.
      - moderate
-     - Open: the cross-supply runs have parameters in the wake bench but have not been run (signoff/pending).
+     - Open: trimmed at 1.62 V with +18 mV of offset and run at 1.98 V, the
+       50 mV tone missed 3 cycles; the other three cases passed
+       (signoff/pending, cross_supply_wake).
      - ``wake`` runs trimmed at 1.62 V and run at 1.98 V, and the reverse,
        with the chain offset at +-3 sigma; recorded in the design notes.
    * - F10
@@ -255,6 +262,8 @@ Review of the changed plan
    * - P5
      - Solver settings were compared only at tt and 50 % duty.
      - serious
-     - Receiver benches run at 40 % duty; a setting is accepted only after
-       every corner at 40 and 60 % duty matches a fine-step reference.
+     - Receiver benches run at 40 % duty. The setting matched a 0.2 ns
+       reference in phase order and decisions in nine of twelve corner,
+       clock and duty pairs; the other three and the trimmed code are open
+       (signoff/pending, counter_setting_reference).
      - The setting comparison in doc/design_notes.rst.

@@ -19,27 +19,34 @@ rst_n ───►     (precharge while rst_n is low)               vth │     
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from the
-CI run of `signoff run signoff/ortus_wake.toml` unless the Run column names a
-`signoff sim` run.
+Every figure below comes from the CI run of `signoff run
+signoff/ortus_wake.toml` on commit 031db06 (fresh clone, SIGNOFF FAIL on
+wake_50mv alone, which is now on `signoff/pending`), with the path array as its
+extracted layout and the other blocks as schematics, unless the Run column
+names a `signoff sim` run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| rejection at 1.25 fc, fc = 90 kHz | >= 14 dB (stretch 20, extracted) | 20.69 dB | 20.74 dB | 20.63 dB | rejection |
-| centre gain spread, 10 against 90 kHz (post-processing rerun on the CI run's waveforms) | <= 1.5 dB | 0.62 dB | 0.01 dB | 1.45 dB | centre_gain |
-| missed cycles of the 50 mV tone after the 40th | 0 | 0 | 0 | 0 | wake |
+| rejection at 1.25 fc, fc = 90 kHz | >= 14 dB (stretch 20) | 21.94 dB | 21.97 dB | 21.94 dB | rejection |
+| centre gain spread, 10 against 90 kHz | <= 1.5 dB | 0.030 dB | 0.007 dB | 0.033 dB | centre_gain |
+| missed cycles of the 50 mV tone after the 40th | 0 | 0 | 0 | 2 (sample 1; open) | wake |
 | fires during the 20 mV tone | 0 | 0 | 0 | 0 | wake |
 | wakes from reset to the first tone | 0 | 0 | 0 | 0 | wake |
-| threshold above vmid, before and after trim | printed | 33.5 / 32.4 mV (no mismatch); 33.0 to 34.1 / 27.8 to 29.0 mV (samples) | 32.0 to 33.1 / 25.4 to 29.5 mV | 35.0 to 36.3 / 30.3 to 31.5 mV | wake |
+| phase errors in every receiver run | 0 | 0 | 0 | 0 | rejection, centre_gain, supply, wake |
+| threshold after trim above the quiet output | printed | 30.3 mV (no mismatch); 26.9 to 46.4 mV (samples) | 29.8 to 43.4 mV | 35.7 to 52.8 mV | wake |
 | follower phase margin, smaller of both clock states | >= 55 deg | 71.0 deg | 74.9 deg | 67.7 deg | follower_pm |
-| supply current at 1.8 V, 27 C, fc = 90 kHz | <= 85 uA | 13.1 uA | 12.0 uA | 14.8 uA | supply (tt, ss, ff process) |
-| sample / share / read switch at vmid + 76 mV | <= 450 / 500 / 1800 kOhm | 10 / 15 / 12 | 60 / 84 / 69 | 4 / 5 / 5 | path, `signoff sim` |
-| read-bus capacitance, centre gain G | <= 40 fF, >= 0.93 | 23.7 fF, 0.967 | 26.7 fF, 0.967 | 22.7 fF, 0.963 | path, `signoff sim` |
-| DAC tap to vth, settling after 8 codes | <= 2500 kOhm, <= 0.4 mV | 61 kOhm, 0.002 mV | 367 kOhm, 0.035 mV | 26 kOhm, 0.001 mV | dac, `signoff sim` |
+| supply current at 1.8 V, 27 C, fc = 90 kHz | <= 85 uA | 13.3 uA | 12.3 uA | 15.0 uA | supply (tt, ss, ff process) |
+| sample / share / read switch at vmid + 76 mV | <= 450 / 500 / 1800 kOhm | 11.6 / 16.2 / 13.3 | 43.7 / 59.6 / 49.3 | 7.2 / 10.2 / 8.4 | path |
+| read-bus capacitance, centre gain G | <= 40 fF, >= 0.93 | 28.3 fF, 0.964 | 31.1 fF, 0.965 | 27.3 fF, 0.961 | path |
+| DAC tap to vth, settling after 8 codes | <= 2500 kOhm, <= 0.4 mV | 61 kOhm, 0.073 mV | 367 kOhm, 0.110 mV | 26 kOhm, 0.110 mV | dac |
+| clock recovery from all 16 states, walk mismatch | <= 8, 0 | 5, 0 | 5, 0 | 5, 0 | clockgen |
 | loaded Q, model agreement | 15 to 30, <= 1.5 dB | not built | | | signoff/pending |
 
 The wake rows run at every corner with three fixed-seed mismatch samples, and
-once at tt without mismatch; the table gives the worst of each corner.
+once at tt without mismatch; the table gives the worst of each corner. The
+path array alone (`signoff/ow_path_array.toml`) and the crossing corners are
+in `doc/design_notes.rst`; the conditions of use (supply steps, a supply change
+after the trim, a field during the trim) are in `doc/datasheet.rst`.
 
 ## Setting up
 
