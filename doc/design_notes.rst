@@ -295,7 +295,10 @@ Wake runs stopped with "Timestep too small" on voffset
   switch edge must converge to 1 pA.
   Fix: not made yet (signoff/pending, wake_bench_fine_step). The proposal is
   to return the tuning capacitor to vmid and keep the offset and field sources
-  in the EMF chain, which carries only the inductor's current.
+  in the EMF chain, which carries only the inductor's current. A tt run with
+  that change, a 2.5 ns maximum step and the record cut at 0.56 ms passed the
+  point where the bench had stopped, with no phase error in 308 periods; the
+  change is not in the bench, because the sign-off runs were made without it.
 
 Trims spread more widely than the step allows
   Seen: in the CI run of 031db06 the threshold after the trim stood 26.9 to
@@ -434,6 +437,17 @@ Trims spread more widely than the step allows); it is now on signoff/pending.
 Every other row of the receiver was met, with no phase error in any run. The
 layout configuration did not run, because make stops at the first failing
 ``signoff run``.
+
+The next fresh-clone CI, of e923e69 (the same circuits and benches, with that
+item on signoff/pending), ran both configurations: 41 min 20 s wall with
+three other ngspice runs on the machine, and 14,919 s user time
+(249 CPU-minutes, 28 % of the first circuit's 876). It ended SIGNOFF OPEN on
+signoff/ortus_wake.toml, with the same figures as the run of 031db06, and
+SIGNOFF PASS on signoff/ow_path_array.toml: drc clean, lvs matched, the
+layout fault caught, and path_array_rejection 21.58, 21.57 and 21.58 dB at
+tt, ss_cold and ff_hot on the extracted array. That CI is 49 CPU-minutes above
+the 200-minute budget, and on two cores it would take about 2 h 5 min
+(249 / 2 minutes), still past CI's 120 minutes.
 
 Time points and Newton iterations of the receiver benches at tt, from
 ngspice's ``rusage`` (before: 4596a6e, gear at trtol 1, maximum step tclk/56,

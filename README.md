@@ -44,8 +44,10 @@ names a `signoff sim` run.
 
 The wake rows run at every corner with three fixed-seed mismatch samples, and
 once at tt without mismatch; the table gives the worst of each corner. The
-path array alone (`signoff/ow_path_array.toml`) and the crossing corners are
-in `doc/design_notes.rst`; the conditions of use (supply steps, a supply change
+path array alone (`signoff/ow_path_array.toml`, CI run of e923e69, SIGNOFF
+PASS) gives 21.58, 21.57 and 21.58 dB of rejection at tt, ss_cold and ff_hot on
+its extracted layout. The crossing corners (`make crossings`) are in
+`doc/design_notes.rst`; the conditions of use (supply steps, a supply change
 after the trim, a field during the trim) are in `doc/datasheet.rst`.
 
 ## Setting up
