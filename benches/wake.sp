@@ -46,6 +46,9 @@ ccode4 code4 0 5f
 
 * coil with 20 mV, then 50 mV at vin, cold end at vmid
 * vend20 cancels the 20 mV tone from t_end20, a whole number of cycles after its start.
+* A name that a run sets with `signoff sim --at` must appear alone in braces, so
+* a20, a50, trim_field, step_start, step_end and supply_step pass through one
+* such line each before they are used in expressions.
 .param a20 = 0.020 a50 = 0.050
 .param amp20 = {a20} amp50 = {a50}
 vtone20 emf20 field_off sin(0 {amp20/q} {fc} {t_tone20})

@@ -27,6 +27,32 @@ def phases(state):
     return [k for k, (a, b) in enumerate(DECODE) if literal(a, state) and literal(b, state)]
 
 
+def legal_cycle():
+    """States from reset back to reset, or None if the walk never returns."""
+    cycle = [(0, 0, 0, 0)]
+    while True:
+        following = next_state(cycle[-1])
+        if following == cycle[0]:
+            return cycle
+        if following in cycle or len(cycle) > 16:
+            return None
+        cycle.append(following)
+
+
+def recovery_clocks(state, cycle):
+    """Clocks from state into the cycle."""
+    clocks = 0
+    while state not in cycle and clocks <= 16:
+        state = next_state(state)
+        clocks += 1
+    return clocks
+
+
+def bench_walk(cycle):
+    """Recovery clocks in the clockgen bench's order: bit k of the start index is q_k."""
+    return [recovery_clocks(tuple((index >> bit) & 1 for bit in range(4)), cycle) for index in range(16)]
+
+
 def name(state):
     return "".join(str(bit) for bit in state)
 
@@ -35,15 +61,10 @@ def main():
     failures = 0
 
     # Walk the legal cycle from reset
-    cycle = [(0, 0, 0, 0)]
-    while True:
-        following = next_state(cycle[-1])
-        if following == cycle[0]:
-            break
-        if following in cycle or len(cycle) > 16:
-            print(f"FAIL: reset state does not return to 0000 (reached {name(following)})")
-            return 1
-        cycle.append(following)
+    cycle = legal_cycle()
+    if cycle is None:
+        print("FAIL: reset state does not return to 0000")
+        return 1
     print("legal cycle (q0 q1 q2 q3): " + " -> ".join(name(s) for s in cycle))
     if len(cycle) != 8:
         print(f"FAIL: cycle has {len(cycle)} states, not 8")
@@ -71,6 +92,7 @@ def main():
         print(f"  {name(state)}: {clocks} clocks  {' -> '.join(path)}{note}")
         worst = max(worst, clocks)
     print(f"worst recovery = {worst} clocks (limit {LIMIT_CLOCKS})")
+    print("clockgen bench line: compose walk values " + " ".join(str(n) for n in bench_walk(cycle)))
     if worst > LIMIT_CLOCKS:
         print("FAIL: some state does not reach the legal cycle in time")
         failures += 1
