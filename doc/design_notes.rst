@@ -31,6 +31,21 @@ Batch run simulated twice
   ``.control`` block ends.
   Fix: every bench ends its ``.control`` block with ``quit``.
 
+Model check fails at -40 C outside signoff
+  Cause: a deck run by plain ``ngspice -b`` without ``set ngbehavior=hsa``
+  reads the kit's binned models differently; the follower's 2 um PMOS bin
+  then had a negative saturation velocity at -40 C and the run stopped in
+  the model check. signoff's runs select that compatibility mode.
+  Fix: scratch runs outside signoff put ``set ngbehavior=hsa`` in their
+  ``.spiceinit``; no result of a run without it is used.
+
+Run parameters not accepted by ``signoff sim --at``
+  Cause: signoff sets a name only where the deck holds it alone in braces
+  (``{step_end}``); the wake bench used its condition names inside
+  expressions only.
+  Fix: each such name passes through one ``.param`` line of its own
+  (``amp20 = {a20}``), with a comment in the deck saying why.
+
 Whole-receiver run 2.3 times slower than its devices explain
   Cause: ngspice lowers ``trtol`` from 7 to 1 as soon as a deck holds an
   XSPICE A device. The trim bridges are A devices, so every edge of the
