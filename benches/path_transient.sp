@@ -20,14 +20,15 @@ vquiet emf vmid 0
 xcoil emf vin vmid ow_coil fc={fc} q={q}
 
 .save v(vdd) v(vin) v(vmid) v(xdut.ph0) v(xdut.phb0) v(xdut.ph1) v(xdut.strobe)
++ v(xdut.ph2) v(xdut.ph3) v(xdut.ph4) v(xdut.ph5) v(xdut.ph6) v(xdut.ph7)
 + v(xdut.xpaths.xpath0_top1) v(xdut.xpaths.xpath0_top2)
 .tran {tclk/100} {t_stop} 0 {tmax}
 
 .control
 set num_threads=1
-let cycle = 0
-while cycle < 2
-  if cycle eq 0
+set polydegree = 1
+foreach khz 90 10
+  if $khz eq 90
     echo "run at fc = 90 kHz"
   else
     echo "run at fc = 10 kHz"
@@ -35,6 +36,8 @@ while cycle < 2
     reset
   end
   run
+  rusage traniter tranpoints
+  set tran = $curplot
   let fc = 1/(8*tclk)
   let c2 = 7*0.25e-12
 
@@ -77,29 +80,60 @@ while cycle < 2
   let pedestal_mv = pedestal_v*1e3
   let injection_mv = injection_v*1e3
   let leak_pa = droop*c2*1e12
-  if cycle eq 0
-    set pedestal_90k_mv = $&pedestal_mv
-    set injection_90k_mv = $&injection_mv
-    set leak_90k_pa = $&leak_pa
-    set strobe_lead_90k_ns = $&strobe_lead_ns
-  else
-    set pedestal_10k_mv = $&pedestal_mv
-    set injection_10k_mv = $&injection_mv
-    set leak_10k_pa = $&leak_pa
-    set strobe_lead_10k_ns = $&strobe_lead_ns
-  end
-  let cycle = cycle + 1
-end
+  set pedestal_mv = $&pedestal_mv
+  set injection_mv = $&injection_mv
+  set leak_pa = $&leak_pa
+  set strobe_lead_ns = $&strobe_lead_ns
+  let ph0 = v(xdut.ph0)
+  let ph1 = v(xdut.ph1)
+  let ph2 = v(xdut.ph2)
+  let ph3 = v(xdut.ph3)
+  let ph4 = v(xdut.ph4)
+  let ph5 = v(xdut.ph5)
+  let ph6 = v(xdut.ph6)
+  let ph7 = v(xdut.ph7)
 
-* Results were kept in variables, because each run opens a new plot
-echo "pedestal_90k_mv = $pedestal_90k_mv"
-echo "injection_90k_mv = $injection_90k_mv"
-echo "leak_90k_pa = $leak_90k_pa"
-echo "strobe_lead_90k_ns = $strobe_lead_90k_ns"
-echo "pedestal_10k_mv = $pedestal_10k_mv"
-echo "injection_10k_mv = $injection_10k_mv"
-echo "leak_10k_pa = $leak_10k_pa"
-echo "strobe_lead_10k_ns = $strobe_lead_10k_ns"
+  * Resample the phases at 10 points per clock period for the phase check
+  setplot new
+  let phase_time = t_clock + tclk/10*vector(floor((t_stop - t_clock)*10/tclk) + 1)
+  setscale phase_time
+  let ph0 = interpolate({$tran}.ph0)
+  let ph1 = interpolate({$tran}.ph1)
+  let ph2 = interpolate({$tran}.ph2)
+  let ph3 = interpolate({$tran}.ph3)
+  let ph4 = interpolate({$tran}.ph4)
+  let ph5 = interpolate({$tran}.ph5)
+  let ph6 = interpolate({$tran}.ph6)
+  let ph7 = interpolate({$tran}.ph7)
+
+  * Keep the figures for the post-processing, which prints them only after the phase check
+  if $khz eq 90
+    wrdata phases90.txt ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+    echo "fc $&fc" > plan90.txt
+    echo "tclk $&tclk" >> plan90.txt
+    echo "duty $&duty" >> plan90.txt
+    echo "t_clock $&t_clock" >> plan90.txt
+    echo "t_reset $&t_reset" >> plan90.txt
+    echo "t_stop $&t_stop" >> plan90.txt
+    echo "pedestal_mv $pedestal_mv" > figures90.txt
+    echo "injection_mv $injection_mv" >> figures90.txt
+    echo "leak_pa $leak_pa" >> figures90.txt
+    echo "strobe_lead_ns $strobe_lead_ns" >> figures90.txt
+  else
+    wrdata phases10.txt ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+    echo "fc $&fc" > plan10.txt
+    echo "tclk $&tclk" >> plan10.txt
+    echo "duty $&duty" >> plan10.txt
+    echo "t_clock $&t_clock" >> plan10.txt
+    echo "t_reset $&t_reset" >> plan10.txt
+    echo "t_stop $&t_stop" >> plan10.txt
+    echo "pedestal_mv $pedestal_mv" > figures10.txt
+    echo "injection_mv $injection_mv" >> figures10.txt
+    echo "leak_pa $leak_pa" >> figures10.txt
+    echo "strobe_lead_ns $strobe_lead_ns" >> figures10.txt
+  end
+  setplot {$tran}
+end
 quit
 .endc
 .end

@@ -254,7 +254,8 @@ Strobe rose before the read switch was off
   inverters. At ff_hot, where that delay is shortest, strobe now starts 2.2 ns
   after the read switch of path 0 is off at 90 kHz and 3.0 ns after it at
   10 kHz (``path_transient`` at ff_hot on the extracted array, 48 carrier
-  cycles at each fc). The same run gives the pedestal left in C2 (-0.21 mV at
+  cycles at each fc, with phase_errors 0 in both records; ``signoff sim``
+  of the tree committed with the bench's phase check). The same run gives the pedestal left in C2 (-0.21 mV at
   90 kHz, -2.98 mV at 10 kHz), the injection into C1 (0.76 and 0.69 mV) and
   the hot leakage from C2 (-4.99 and -4.93 pA, inside the 10 pA budget).
 

@@ -290,8 +290,24 @@ def supply(folder):
     report("idd_ua", 1e6 * current)
 
 
+PATH_FIGURES = ("pedestal_mv", "injection_mv", "leak_pa", "strobe_lead_ns")
+
+
+def path_transient(folder):
+    plans = {suffix: read_plan(folder, f"plan{suffix}.txt") for suffix in ("90", "10")}
+    figures = {suffix: read_plan(folder, f"figures{suffix}.txt") for suffix in ("90", "10")}
+    values = {}
+    for suffix in ("90", "10"):
+        for name in PATH_FIGURES:
+            quantity, unit = name.rsplit("_", 1)
+            values[f"{quantity}_{suffix}k_{unit}"] = figures[suffix][name]
+    if check_phases(folder, plans):
+        for name, value in values.items():
+            report(name, value)
+
+
 BENCHES = {"wake": wake, "rejection": rejection, "centre_gain": centre_gain, "supply": supply,
-           "path_array": path_array}
+           "path_array": path_array, "path_transient": path_transient}
 
 
 def main(argv=None):

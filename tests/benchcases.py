@@ -208,3 +208,15 @@ def supply_record(folder, idle_ua=13.1, spike_ua=2.0, trim_ua=40.0, done_period=
     write_plan(folder / "plan.txt", {
         "fc": FC, "vdd": VDD, "tclk": TCLK, "duty": DUTY, "t_clock": T_CLOCK, "t_reset": t_reset, "t_stop": t_stop})
     return folder
+
+
+def path_transient_record(folder, figures, faults=None):
+    """Plans, phases and figure files of both runs; figures maps 90 and 10 to name and value."""
+    for suffix, centre in (("90", 90e3), ("10", 10e3)):
+        tclk = 1 / (8 * centre)
+        reset = T_CLOCK + 60.5 * tclk
+        stop = reset + 24 * 8 * tclk
+        write_plan(folder / f"plan{suffix}.txt", {"fc": centre, "tclk": tclk, "duty": DUTY, "t_clock": T_CLOCK,
+                                                   "t_reset": reset, "t_stop": stop})
+        write_plan(folder / f"figures{suffix}.txt", figures[suffix])
+        write_phases(folder, stop, 60, tclk, suffix, faults=(faults or {}).get(suffix))

@@ -318,6 +318,43 @@ def test_centre_gain_checks_both_records(tmp_path, capsys, suffix):
     assert figures == {"phase_errors": 1}
 
 
+PATH_FIGURES = {"90": {"pedestal_mv": -0.21, "injection_mv": 0.76, "leak_pa": -4.99, "strobe_lead_ns": 2.2},
+                "10": {"pedestal_mv": -2.98, "injection_mv": 0.69, "leak_pa": -4.93, "strobe_lead_ns": 3.0}}
+
+
+def test_path_transient_figures_by_run(tmp_path, capsys):
+    print("transient path records at 90 and 10 kHz")
+    cases.path_transient_record(tmp_path, PATH_FIGURES)
+    figures, code, _ = run_post(capsys, "path_transient", tmp_path)
+    assert code == 0
+    assert figures["phase_errors"] == 0
+    for suffix, values in PATH_FIGURES.items():
+        for name, value in values.items():
+            quantity, unit = name.rsplit("_", 1)
+            assert figures[f"{quantity}_{suffix}k_{unit}"] == pytest.approx(value, abs=1e-6)
+    assert len(figures) == 9
+
+
+@pytest.mark.parametrize("suffix", ["90", "10"])
+def test_path_transient_prints_only_phase_errors(tmp_path, capsys, suffix):
+    print(f"transient path record with a repeated phase at {suffix} kHz")
+    cases.path_transient_record(tmp_path, PATH_FIGURES, faults={suffix: {"jumps": {100: 0}}})
+    figures, code, _ = run_post(capsys, "path_transient", tmp_path)
+    assert code == 0
+    assert figures == {"phase_errors": 1}
+
+
+def test_path_transient_refuses_a_missing_figure(tmp_path, capsys):
+    print("transient path record without its leakage at 10 kHz")
+    cases.path_transient_record(tmp_path, PATH_FIGURES)
+    lines = (tmp_path / "figures10.txt").read_text().splitlines()
+    (tmp_path / "figures10.txt").write_text("".join(line + "\n" for line in lines if not line.startswith("leak")))
+    figures, code, error = run_post(capsys, "path_transient", tmp_path)
+    assert code == 1
+    assert "has no 'leak_pa'" in error
+    assert figures == {}
+
+
 @pytest.mark.parametrize("idle, trim", [(13.1, 40.0), (40.0, 13.1)])
 def test_supply_after_trim_done(tmp_path, capsys, idle, trim):
     print(f"supply {idle} uA after trim, {trim} uA during it")
@@ -352,11 +389,14 @@ def test_supply_prints_only_phase_errors(tmp_path, capsys):
     ("fc nan\n", "not a number"),
     ("fc 9.00000E+04\n", "has no 'tclk'"),
 ])
-@pytest.mark.parametrize("bench", ["wake", "rejection", "centre_gain", "supply", "path_array"])
+@pytest.mark.parametrize("bench", ["wake", "rejection", "centre_gain", "supply", "path_array",
+                                   "path_transient"])
 def test_bad_plans_fail_with_a_message(tmp_path, capsys, bench, text, message):
     print(f"{bench} plan '{text.strip()}'")
     for name in ("plan.txt", "plan90.txt", "plan10.txt"):
         (tmp_path / name).write_text(text)
+    for name in ("figures90.txt", "figures10.txt"):
+        (tmp_path / name).write_text("".join(f"{figure} 1.0\n" for figure in PATH_FIGURES["90"]))
     figures, code, error = run_post(capsys, bench, tmp_path)
     assert code == 1
     assert error.startswith("error: ") and "Traceback" not in error
