@@ -44,7 +44,7 @@ ccode4 code4 0 5f
 .csparam t_tone50 = {t_tone50}
 .csparam t_stop = {t_stop}
 
-* coil with 20 mV, then 50 mV at vin, cold end at vmid
+* coil with 20 mV, then 50 mV at vin, its capacitor to vmid
 * vend20 cancels the 20 mV tone from t_end20, a whole number of cycles after its start.
 * A name that a run sets with `signoff sim --at` must appear alone in braces, so
 * a20, a50, trim_field, step_start, step_end and supply_step pass through one
@@ -54,10 +54,13 @@ ccode4 code4 0 5f
 vtone20 emf20 field_off sin(0 {amp20/q} {fc} {t_tone20})
 vend20 emf50 emf20 sin(0 {-amp20/q} {fc} {t_end20})
 vtone50 emf emf50 sin(0 {amp50/q} {fc} {t_tone50})
-xcoil emf vin cold ow_coil fc={fc} q={q}
+xcoil emf vin vmid ow_coil fc={fc} q={q}
 
 * Conditions for single runs, all zero in sign-off: an input offset in place of
-* the chain's, and a field at fc at vin during the trim, ended on a whole cycle
+* the chain's, and a field at fc at vin during the trim, ended on a whole cycle.
+* Both sit in the EMF chain with the tones, which carries only the inductor's
+* current; with them between the tuning capacitor and vmid, the capacitor's
+* spikes at every switch edge stopped runs with "Timestep too small".
 .param offset = 0 trim_field = 0
 .param field_amp = {trim_field}
 .param t_field_end = {t_reset + floor((done_period - reset_periods - 16)/8)/fc}

@@ -53,6 +53,19 @@ Whole-receiver run 2.3 times slower than its devices explain
   iterations fell from 31,612 to 13,888 with the default restored.
   Fix: ``set xtrtol=7`` in the configuration's ngspice start-up lines.
 
+Co-simulation fell behind ngspice
+  Seen: a ``wake`` run at tt printed "XSPICE time is behind vtime" and six
+  "time reversal in Icarus Shim VPI" errors at 0.6756 ms, the edge on which
+  trim_done rises.
+  Cause: d_cosim advances Icarus only over accepted steps, and Icarus cannot
+  step back. With the default output delay of 1 ns, an output change inside a
+  24.8 ns step made d_cosim ask for a shorter step; ngspice shortened it again
+  on convergence and ended it before the time that Icarus had reached.
+  Fix: the trim logic's outputs follow the clock by 30 ns in simulation, more
+  than the benches' longest step at 720 kHz, so d_cosim never cuts a step.
+  The logic samples fire on the rising edge and the DAC has eight clocks to
+  settle, so the delay changes no decision.
+
 Wake bench timed out at 30 minutes
   Cause: about 1.2 CPU-seconds per clock period with the first blocks, against
   1,300 clock periods in the wake record. See the CPU cost section.
@@ -119,8 +132,39 @@ Comparator held its last decision
 
 Comparator showed false hysteresis
   Cause: at reltol 1e-3, decisions within a few mV were set by solver error.
-  Fix: the comparator bench runs at reltol 1e-6. The receiver benches do not,
-  so a few mV of trim error from this source is possible there.
+  Fix: the comparator bench runs at reltol 1e-6. For the receiver benches,
+  see the next entry.
+
+Comparator decisions set by the integration step
+  Seen: at ff_hot, sample 1 of ``wake`` (tuning capacitor to vmid, before
+  the preamplifier), the comparator fired on most decisions of the trim
+  trial at code 17, where vout stood 19.8 to 20.5 mV below vth, but in the
+  50 mV tone it did not fire 9.8 mV below vth and fired at 13.6 mV below.
+  The trim therefore set vth 52.9 mV above the quiet output, where the
+  detection needed about 43 mV. The comparator bench at the receiver
+  benches' setting (trapezoidal, trtol 7, reltol 2e-3, 24.8 ns maximum
+  step) at ff_hot made 6 wrong decisions of 24 (every 2 mV step one way);
+  with gear at the same setting it made 13, the 20 mV steps among them, and
+  latch_p and latch_n stayed at 0.95 V for 300 ns. At reltol 1e-6 the same
+  bench makes none.
+  Cause: the latch regenerates with a time constant of tens of ps, far below
+  the step. Over a step much longer than that, the trapezoidal rule turns the
+  growing difference into one that changes sign at every step, and gear damps
+  it, so the side on which the latch settles comes from the step sequence.
+  An ideal gain of 10 in front of the latch (a controlled source in a copy of
+  the bench) gave no wrong decision and no hysteresis at the coarse setting.
+  Fix: a two-stage preamplifier in front of the latch: a low-Vt pair (W 8,
+  L 2) and a standard-Vt pair (W 4, L 1), each with 300 um poly loads and a
+  poly tail, 85 to 135 V/V across the corners and +-70 mV of input common
+  mode, 6.7 to 11.5 uA. The latch now decides on about a hundred times the
+  input, and both of its inputs see the same load, so its kick on vth fell
+  from 3.5 to 0.8 mV. A first cut with one stage (gain 8 to 15) still made
+  one wrong decision at ff_hot and 2 mV of hysteresis at ss_cold at the
+  coarse setting. The ``comparator_step`` bench repeats the comparator
+  bench at the receiver benches' setting, and two rows hold its wrong
+  decisions at 0 and its hysteresis within 0.5 mV. Its input capacitance
+  rose from 18 to 60 fF; the follower keeps 66.8 degrees of phase margin at
+  ff_hot (``follower_pm``).
 
 Comparator kickback offset
   Cause: the input pair's channel forms in the same nanosecond as the
@@ -309,12 +353,12 @@ Wake runs stopped with "Timestep too small" on voffset
   Cause, suspected: voffset sits between the coil's cold end and vmid, so its
   branch current carries the tuning capacitor's current, whose spikes at every
   switch edge must converge to 1 pA.
-  Fix: not made yet (signoff/pending, wake_bench_fine_step). The proposal is
-  to return the tuning capacitor to vmid and keep the offset and field sources
-  in the EMF chain, which carries only the inductor's current. A tt run with
-  that change, a 2.5 ns maximum step and the record cut at 0.56 ms passed the
-  point where the bench had stopped, with no phase error in 308 periods; the
-  change is not in the bench, because the sign-off runs were made without it.
+  Fix: the tuning capacitor returns to vmid, and the offset and field
+  sources stay in the EMF chain, which carries only the inductor's current.
+  A tt run with that change, a 2.5 ns maximum step and the record cut at
+  0.56 ms passed the point where the bench had stopped, with no phase error
+  in 308 periods. No full record at a 2.5 ns step has been run
+  (signoff/pending, wake_bench_fine_step).
 
 Trims spread more widely than the step allows
   Seen: in the CI run of 031db06 the threshold after the trim stood 26.9 to
@@ -322,13 +366,11 @@ Trims spread more widely than the step allows
   to 33.5 mV in the runs of 7dbe137 that finished. At ff_hot, sample 1, it
   stood at 52.8 mV (33.5 mV in the earlier run of the same sample), and two
   cycles of the 50 mV tone after the 40th did not fire (wake_50mv).
-  Cause: not found. Between the two runs the strobe moved 2 to 3 ns after the
-  read switches, the latches and the integration changed. The quiet output
-  is averaged over whole periods and holds the step of about 13 mV that vout
-  takes after each read (seen in the reference runs at tt), while the
-  comparator decides within 3 ns of the read's end; and a comparator decision taken on a few mV at
-  a coarse step can be set by the solver, which the phase check cannot see.
-  Fix: not made yet; wake_50mv is on signoff/pending.
+  Cause: comparator decisions taken on a few mV at the coarse step were set
+  by the solver (see "Comparator decisions set by the integration step"):
+  at ff_hot, sample 1, the trim trial at code 17 fired with vout about 20 mV
+  below vth, while the 50 mV tone needed vout within about 12 mV of it.
+  Fix: the comparator's two-stage preamplifier (same entry).
 
 Crossing corners
 ----------------

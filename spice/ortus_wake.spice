@@ -7,7 +7,12 @@ xcore vdd vss vin vmid clk_in rst_n fire trim code0 code1 code2 code3 code4 ow_c
 
 * trim logic in Icarus
 * The vector ports map most significant bit first: din = {fire, rst_n, clk}.
+* Outputs follow the clock by 30 ns, longer than the benches' longest step
+* (24.8 ns at 720 kHz). Icarus cannot step back, and with the default 1 ns
+* an output change inside a step made ngspice cut the step, cut it again on
+* convergence, and fall behind Icarus (time reversal).
 .model ow_trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ow_trim_cosim.vvp"]
++ delay=30n
 .model ow_to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1n fall_delay=1n
 .model ow_from_logic dac_bridge out_low=0 out_high={vdd} t_rise=5n t_fall=5n
 xfirebuf fire vss vss vdd vdd fire_logic sky130_fd_sc_hd__buf_1

@@ -9,7 +9,7 @@ T {reset: precharge all four nodes} -420 -440 0 0 0.25 0.25 {}
 T {minimum size} -420 -410 0 0 0.2 0.2 {}
 T {cross-coupled latch} 0 -440 0 0 0.25 0.25 {}
 T {L 0.5: matching} 0 -410 0 0 0.2 0.2 {}
-T {input pair, standard Vt} -100 180 0 0 0.25 0.25 {}
+T {latch input pair, standard Vt} -100 180 0 0 0.25 0.25 {}
 T {WL 1.7 um2: offset sigma 5 mV, 14 fF} -100 210 0 0 0.2 0.2 {}
 T {Drain caps of 20 fF slow the integration to several ns,
 so that the kickback current into inp is over before the decision.} -520 -20 0 0 0.2 0.2 {}
@@ -71,12 +71,12 @@ C {lab_pin.sym} 320 -100 0 1 {name=l32 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MINP L=2 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l33 lab=drain_p}
 C {lab_pin.sym} 20 130 0 1 {name=l34 lab=tail}
-C {lab_pin.sym} -20 100 0 0 {name=l35 lab=inp}
+C {lab_pin.sym} -20 100 0 0 {name=l35 lab=amp_p}
 C {lab_pin.sym} 20 100 0 1 {name=l36 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MINN L=2 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l37 lab=drain_n}
 C {lab_pin.sym} 320 130 0 1 {name=l38 lab=tail}
-C {lab_pin.sym} 280 100 0 0 {name=l39 lab=inn}
+C {lab_pin.sym} 280 100 0 0 {name=l39 lab=amp_n}
 C {lab_pin.sym} 320 100 0 1 {name=l40 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 150 300 0 0 {name=MTAIL L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 170 270 0 1 {name=l41 lab=tail}
@@ -182,10 +182,61 @@ C {lab_pin.sym} 600 130 0 1 {name=l120 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 350 0 0 {name=MKP L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -280 320 0 1 {name=l201 lab=clk}
 C {lab_pin.sym} -280 380 0 1 {name=l202 lab=clk}
-C {lab_pin.sym} -320 350 0 0 {name=l203 lab=inp}
+C {lab_pin.sym} -320 350 0 0 {name=l203 lab=amp_p}
 C {lab_pin.sym} -280 350 0 1 {name=l204 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 350 0 0 {name=MKN L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 320 0 1 {name=l205 lab=clk}
 C {lab_pin.sym} 620 380 0 1 {name=l206 lab=clk}
-C {lab_pin.sym} 580 350 0 0 {name=l207 lab=inn}
+C {lab_pin.sym} 580 350 0 0 {name=l207 lab=amp_n}
 C {lab_pin.sym} 620 350 0 1 {name=l208 lab=vdd}
+T {preamplifier, two stages, gain 85 to 135} -700 640 0 0 0.25 0.25 {}
+T {first pair W 8 L 2 low Vt: offset sigma 1.4 mV} -700 670 0 0 0.2 0.2 {}
+T {The latch decides on about a hundred times the input. At the receiver's
+integration step a latch fed a few tens of mV could settle on the wrong
+side or hang, because its regeneration is far faster than the step.
+Both latch inputs now see the same load, so its kick cancels.} -700 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -600 760 0 0 {name=RLP L=300 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {lab_pin.sym} -600 730 0 1 {name=l301 lab=vdd}
+C {lab_pin.sym} -600 790 0 1 {name=l302 lab=pre_p}
+C {lab_pin.sym} -620 760 0 0 {name=l303 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -300 760 0 0 {name=RLN L=300 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {lab_pin.sym} -300 730 0 1 {name=l304 lab=vdd}
+C {lab_pin.sym} -300 790 0 1 {name=l305 lab=pre_n}
+C {lab_pin.sym} -320 760 0 0 {name=l306 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -320 880 0 0 {name=MPAP L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -300 850 0 1 {name=l307 lab=pre_n}
+C {lab_pin.sym} -340 880 0 0 {name=l308 lab=inp}
+C {lab_pin.sym} -300 910 0 1 {name=l309 lab=pre_tail}
+C {lab_pin.sym} -300 880 0 1 {name=l310 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -20 880 0 0 {name=MPAN L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 0 850 0 1 {name=l311 lab=pre_p}
+C {lab_pin.sym} -40 880 0 0 {name=l312 lab=inn}
+C {lab_pin.sym} 0 910 0 1 {name=l313 lab=pre_tail}
+C {lab_pin.sym} 0 880 0 1 {name=l314 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -150 980 0 0 {name=RTAIL L=80 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {lab_pin.sym} -150 950 0 1 {name=l315 lab=pre_tail}
+C {lab_pin.sym} -150 1010 0 1 {name=l316 lab=vss}
+C {lab_pin.sym} -170 980 0 0 {name=l317 lab=vss}
+T {second stage, standard Vt} 200 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 760 0 0 {name=RL2P L=300 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {lab_pin.sym} 300 730 0 1 {name=l401 lab=vdd}
+C {lab_pin.sym} 300 790 0 1 {name=l402 lab=amp_p}
+C {lab_pin.sym} 280 760 0 0 {name=l403 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 760 0 0 {name=RL2N L=300 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {lab_pin.sym} 600 730 0 1 {name=l404 lab=vdd}
+C {lab_pin.sym} 600 790 0 1 {name=l405 lab=amp_n}
+C {lab_pin.sym} 580 760 0 0 {name=l406 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 580 880 0 0 {name=MAMP L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 850 0 1 {name=l407 lab=amp_n}
+C {lab_pin.sym} 560 880 0 0 {name=l408 lab=pre_p}
+C {lab_pin.sym} 600 910 0 1 {name=l409 lab=amp_tail}
+C {lab_pin.sym} 600 880 0 1 {name=l410 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 280 880 0 0 {name=MAMN L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 850 0 1 {name=l411 lab=amp_p}
+C {lab_pin.sym} 260 880 0 0 {name=l412 lab=pre_n}
+C {lab_pin.sym} 300 910 0 1 {name=l413 lab=amp_tail}
+C {lab_pin.sym} 300 880 0 1 {name=l414 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 450 980 0 0 {name=RTAIL2 L=100 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {lab_pin.sym} 450 950 0 1 {name=l415 lab=amp_tail}
+C {lab_pin.sym} 450 1010 0 1 {name=l416 lab=vss}
+C {lab_pin.sym} 430 980 0 0 {name=l417 lab=vss}
