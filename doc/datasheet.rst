@@ -120,8 +120,8 @@ a 50 mV step did not wake the receiver.
 
 Trimmed at one end of the supply range and run at the other, with the chain
 offset at +18 and -18 mV in place of the mismatch (``offset``), a 360 mV change
-12 clocks after trim_done, and the tones 500 clocks later
-(``settle_periods=500``):
+made in 2 us, 12 clocks after trim_done, and the tones 500 clocks later
+(``settle_periods=500``), the ``wake`` runs at tt of commit d568f12 gave:
 
 .. list-table::
    :header-rows: 1
@@ -133,24 +133,25 @@ offset at +18 and -18 mV in place of the mismatch (``offset``), a 360 mV change
    * - 1.98 V, 1.62 V, +18 mV
      - 0
      - 0
-     - 132
+     - 129
    * - 1.98 V, 1.62 V, -18 mV
      - 0
      - 0
-     - 124
+     - 113
    * - 1.62 V, 1.98 V, +18 mV
      - 0
-     - 3 (an open item)
+     - 0
      - 0
    * - 1.62 V, 1.98 V, -18 mV
      - 0
      - 0
      - 0
 
-The wakes after the change come from the step itself, 360 mV in 2 us. Trimmed
-at 1.62 V with +18 mV of offset and run at 1.98 V, the 50 mV tone missed three
-cycles, because the DAC's taps grow with the supply while the offset does not.
-Trim again after any supply change larger than 10 mV.
+The wakes after the change come from the step itself. The DAC's taps grow
+with the supply while the offset does not, so trimmed at 1.62 V with +18 mV
+of offset and run at 1.98 V, the threshold stood 41.5 mV above the quiet
+output, about 2 mV below the 50 mV tone at the decisions. Trim again after
+any supply change larger than the steps in the table above.
 
 Results
 -------

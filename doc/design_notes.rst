@@ -332,8 +332,17 @@ Trimmed at 1.62 V and run at 1.98 V, the 50 mV tone missed cycles
   trip point. The 50 mV tone reaches the decisions at about 0.95 x 0.924 of
   its peak (centre gain, and the peak midway between two decisions), 44 mV,
   which leaves about 3 mV for the comparator's offset and kick.
-  Fix: not made; the case is open in signoff/pending (cross_supply_wake).
-  The datasheet asks for a new trim after any supply change above 10 mV.
+  Fix: the comparator's preamplifier (see "Comparator decisions set by the
+  integration step"). The same four runs with it (``signoff sim``, tree of
+  d568f12) missed no 50 mV cycle and had no fire in the 20 mV tone. In the
+  failing case the threshold stood 41.5 mV above the quiet output at
+  1.98 V, averaged over the 100 clocks before the tones, against about
+  44 mV of tone at the decisions, so about 2 mV of margin is left. The
+  360 mV step down woke the receiver 129 times (+18 mV) and 113 times
+  (-18 mV); the step up woke it none. The failing case is kept as the rows
+  cross_supply_50mv, cross_supply_20mv, cross_supply_quiet and
+  cross_supply_phase_errors at tt. The datasheet still asks for a new trim
+  after a supply change.
 
 A 25 mV field at fc during the trim
   Seen: ``wake`` at tt with ``trim_field=0.025``: the post-processing
@@ -370,7 +379,11 @@ Trims spread more widely than the step allows
   by the solver (see "Comparator decisions set by the integration step"):
   at ff_hot, sample 1, the trim trial at code 17 fired with vout about 20 mV
   below vth, while the 50 mV tone needed vout within about 12 mV of it.
-  Fix: the comparator's two-stage preamplifier (same entry).
+  Fix: the comparator's two-stage preamplifier (same entry). With it,
+  ``wake`` at tt and ff_hot, without mismatch and with samples 1 and 2
+  (``signoff sim --samples 2``, extracted array, tree of d568f12), left the
+  threshold 31.6 to 39.9 mV above the quiet output (32.3 mV at ff_hot,
+  sample 1), met every row, and had no phase error and no solver message.
 
 Crossing corners
 ----------------

@@ -99,10 +99,12 @@ Second review
        1.62 V with +31 mV of offset and then run at 1.98 V, the threshold
        moves 6.8 mV up and a 50 mV tone can be missed.
      - serious
-     - Open. The offset budget must hold the chain within about 16 mV for
-       the 1.98 V margin to survive; the wake run that trims at one supply
-       and detects at the other is not built yet.
-     - signoff/pending (supply_step_wake).
+     - The comparator's decisions no longer follow the solver's step (a
+       two-stage preamplifier in front of its latch). Trimmed at 1.62 V with
+       +18 mV of chain offset and run at 1.98 V, no 50 mV cycle is missed,
+       with about 2 mV of margin.
+     - Rows cross_supply_50mv, cross_supply_20mv, cross_supply_quiet and
+       cross_supply_phase_errors (``wake`` at tt).
 
 Review of the first circuit
 ---------------------------
@@ -193,11 +195,14 @@ code and documents, and by short runs of its blocks and of the analog core.
      - Trimmed at one supply and run at the other, the threshold moves with
        the chain's offset.
      - moderate
-     - Open: trimmed at 1.62 V with +18 mV of offset and run at 1.98 V, the
-       50 mV tone missed 3 cycles; the other three cases passed
-       (signoff/pending, cross_supply_wake).
+     - Trimmed at 1.62 V with +18 mV of offset and run at 1.98 V, the
+       50 mV tone missed 3 cycles with the first comparator. With the
+       two-stage preamplifier in front of its latch, all four cases detect
+       the 50 mV tone and ignore the 20 mV tone. The 360 mV step down,
+       made in 2 us, wakes the receiver by itself.
      - ``wake`` runs trimmed at 1.62 V and run at 1.98 V, and the reverse,
-       with the chain offset at +-3 sigma; recorded in the design notes.
+       with the chain offset at +-18 mV, in the design notes; the failing
+       case as the rows cross_supply_*.
    * - F10
      - Block benches missed what the receiver does: a static path bench, a
        DAC loaded by one static gate, a comparator driven from ideal
