@@ -31,8 +31,8 @@ Power-up sequence
    ``wake`` stays low until ``trim_done`` is high.
 
 The trim expects the input at mid-rail. A 25 mV carrier at fc during the
-trim, ended 16 clocks before ``trim_done``, left the threshold one code
-(about 4 mV) higher than without it, and the 20 mV and 50 mV tones were
+trim, ended 16 clocks before ``trim_done``, left the threshold two codes
+(about 8 mV) lower than without it, and the 20 mV and 50 mV tones were
 still told apart (see Conditions of use).
 
 Ports
@@ -74,7 +74,7 @@ Conditions of use
 
 Each condition below was measured by a ``wake`` run at tt on the extracted
 path array (``signoff sim signoff/ortus_wake.toml wake --corner tt --samples 0``
-with the ``--at`` settings shown, commit 031db06), fc = 90 kHz. The trim ran
+with the ``--at`` settings shown, commit d568f12), fc = 90 kHz. The trim ran
 at the start supply; the tones followed it.
 
 .. list-table::
@@ -94,11 +94,19 @@ at the start supply; the tones followed it.
      - 0
      - 0
    * - the same, 20 mV (supply_step=-0.02)
-     - 2
+     - 0
+     - 0
+     - 0
+   * - the same, 30 mV (supply_step=-0.03)
+     - 0
+     - 0
+     - 0
+   * - the same, 40 mV (supply_step=-0.04)
+     - 1
      - 0
      - 0
    * - the same, 50 mV (supply_step=-0.05)
-     - 10
+     - 8
      - 0
      - 0
    * - 50 mV down and back with no signal, the tones 250 clocks after
@@ -107,16 +115,18 @@ at the start supply; the tones followed it.
      - 0
      - 0
    * - 25 mV carrier at fc from the release of rst_n to 16 clocks before
-       trim_done (trim_field=0.025); counted on the run's waveforms, because
-       vmid still rang by 0.135 mV when the bench reads the thresholds
+       trim_done (trim_field=0.025); counted by the bench's own
+       post-processing with its vmid limit raised from 0.1 to 1 mV, because
+       vmid still moved by 0.135 mV when the bench reads the thresholds
      - 0
      - 0
      - 0
 
-So you must keep supply steps after the trim below 10 mV while a carrier is
-present: the threshold follows the supply at once, and the filter's output
-with a time constant of about 64 clocks (eight clocks a sample, K2 = 7/8). A 20 mV step already let a 20 mV tone fire. With no carrier,
-a 50 mV step did not wake the receiver.
+So you must keep supply steps after the trim to 30 mV or less while a
+carrier is present. The threshold follows the supply at once, and the
+filter's output follows with a time constant of about 64 clocks (eight clocks
+a sample, K2 = 7/8). A 40 mV step let the receiver fire once in the 20 mV tone. With no
+carrier, a 50 mV step did not wake the receiver.
 
 Trimmed at one end of the supply range and run at the other, with the chain
 offset at +18 and -18 mV in place of the mismatch (``offset``), a 360 mV change
@@ -151,7 +161,7 @@ The wakes after the change come from the step itself. The DAC's taps grow
 with the supply while the offset does not, so trimmed at 1.62 V with +18 mV
 of offset and run at 1.98 V, the threshold stood 41.5 mV above the quiet
 output, about 2 mV below the 50 mV tone at the decisions. Trim again after
-any supply change larger than the steps in the table above.
+any supply change larger than 30 mV.
 
 Results
 -------

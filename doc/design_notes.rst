@@ -313,9 +313,10 @@ Supply steps during a carrier fire the comparator
   gave no wake. The cause is the one the review gives: vth follows the supply
   at once, the filter's output only with its 64-clock time constant.
   Fix: none in the circuit (a replica path would slow every trim trial to
-  about 60 clocks). The datasheet limits supply steps after the trim to
-  10 mV while a carrier is present, and asks for a new trim after larger
-  changes.
+  about 60 clocks). With the comparator's preamplifier (commit d568f12) the
+  same runs gave no fire at 10, 20 and 30 mV, one at 40 mV and 8 at 50 mV.
+  The datasheet limits supply steps after the trim to 30 mV while a carrier
+  is present, and asks for a new trim after larger changes.
 
 Trimmed at 1.62 V and run at 1.98 V, the 50 mV tone missed cycles
   Seen: ``wake`` at tt with the chain offset set to +18 mV (``offset``),
@@ -351,7 +352,12 @@ A 25 mV field at fc during the trim
   waveforms with the post-processing's own decision sampling, the run had no
   wake before the tones, no fire in the 20 mV tone and no missed 50 mV cycle;
   vth four clocks after trim_done was 31.6 mV above vmid, against a
-  28.0 mV average without the field, one code higher.
+  28.0 mV average without the field, one code higher. With the
+  comparator's preamplifier (commit d568f12) the run stopped in the same
+  place. Run again by the same post-processing with its vmid limit raised
+  to 1 mV, it gave no wake before the tones, no fire in the 20 mV tone and
+  no missed 50 mV cycle, with the threshold 26.3 mV above the quiet output
+  against 34.3 mV without the field, two codes lower.
 
 Wake runs stopped with "Timestep too small" on voffset
   Seen: runs stopped at clock edges with the worst error on the branch
@@ -366,8 +372,8 @@ Wake runs stopped with "Timestep too small" on voffset
   sources stay in the EMF chain, which carries only the inductor's current.
   A tt run with that change, a 2.5 ns maximum step and the record cut at
   0.56 ms passed the point where the bench had stopped, with no phase error
-  in 308 periods. No full record at a 2.5 ns step has been run
-  (signoff/pending, wake_bench_fine_step).
+  in 308 periods. The whole record at tt with a 2.5 ns maximum step then
+  ran to its end (tree of d568f12, see "The wake record at a 2.5 ns step").
 
 Trims spread more widely than the step allows
   Seen: in the CI run of 031db06 the threshold after the trim stood 26.9 to
@@ -579,13 +585,59 @@ Setting against a 0.2 ns reference
 
 Short whole-core runs (the analog core with tones of 20 mV at fc and
 1.25 fc, 40 clock periods at 720 kHz and 8 at 80 kHz after the release of
-rst_n, schematic array) at the benches' setting and with gear, trtol 1,
-reltol 1e-3 and a 0.2 ns maximum step, at each corner and at 40 and 60 %
-duty. The phase order and every comparator decision were the same in each
-pair; vout differed by at most 0.69 mV just before the read switch
-opened, and by up to 3 mV while rd floats after it, where the trapezoidal
-rule rings on the follower's output (``xmu=0.4`` halved that at 7 % more time
-points). The reference runs took about 7,200 time points per clock period at
-720 kHz. Nine pairs were compared: every corner at 720 kHz and both duties, tt at 80 kHz and both duties, and ss_cold at 80 kHz and 40 %; the pairs at ss_cold, 80 kHz, 60 % and at ff_hot, 80 kHz, did not finish and are not compared. The trimmed code was not compared with a 0.2 ns run: a
-wake record at that step would take hours of CPU (signoff/pending,
-counter_setting_reference).
+rst_n) at the benches' setting and with gear, trtol 1, reltol 1e-3 and a
+0.2 ns maximum step, at each corner and at 40 and 60 % duty.
+
+With the first comparator (schematic array, DAC code 20), nine pairs were
+compared: every corner at 720 kHz and both duties, tt at 80 kHz and both
+duties, and ss_cold at 80 kHz and 40 %. The phase order and every comparator
+decision were the same in each pair; vout differed by at most 0.69 mV just
+before the read switch opened, and by up to 3 mV while rd floats after it,
+where the trapezoidal rule rings on the follower's output (``xmu=0.4``
+halved that at 7 % more time points).
+
+With the comparator's preamplifier (tree of d568f12, extracted array, DAC
+code 12 so that vth sits near vmid and decisions go both ways), the six
+pairs at 80 kHz were run. The phase order was the same in all six, with no
+phase error in either run, and 47 of the 48 decisions were the same. The
+one that differed (tt, 60 %, the first period after the release) was
+taken on 0.24 mV in the reference and on -0.001 mV at the benches'
+setting: vout differed by 0.23 mV in that first period, and by at most
+0.50 mV in any pair. After the first period vout agreed within 0.08 mV.
+The references took 1.14 million time points and 3,500 to 4,100 CPU-seconds
+each, against about 2,000 points and 14 to 20 CPU-seconds at the benches'
+setting. The six pairs at 720 kHz were not run with this comparator (about
+50 CPU-minutes each), and the trimmed code was compared only against a
+2.5 ns wake run (see below); both stay on signoff/pending
+(counter_setting_reference).
+
+The wake record at a 2.5 ns step
+--------------------------------
+
+``signoff sim signoff/ortus_wake.toml wake --corner tt --samples 0 --at
+tmax=2.5e-9`` on the tree of d568f12 (extracted array, the time-out raised in
+a scratch copy of the configuration) ran the whole record, 696,269 time
+points and 1,928,372 iterations against 119,596 and 549,788 at the benches'
+24.8 ns, with no solver message and no phase error. trim_done rose on the
+same edge (675.625 us), the thresholds matched the run at the benches'
+setting within 0.003 mV, and every count was the same:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 24.8 ns (benches)
+     - 2.5 ns
+   * - vth after trim above vmid (mV)
+     - 31.980
+     - 31.980
+   * - quiet output above vmid (mV)
+     - -2.355
+     - -2.352
+   * - fires in the 20 mV tone, missed 50 mV cycles, false wakes
+     - 0, 0, 0
+     - 0, 0, 0
+   * - samples of wake high (40 a clock period)
+     - 3,080
+     - 3,080
+

@@ -178,9 +178,10 @@ code and documents, and by short runs of its blocks and of the analog core.
      - A supply step after the trim moves the threshold by about half the
        step until the filter catches up.
      - serious for the product, no row
-     - None in the circuit. At tt a 10 mV step down and back during the
-       20 mV tone gave no fire, 20 mV gave 2 and 50 mV gave 10; with no
-       carrier 50 mV gave no wake. The datasheet limits steps to 10 mV.
+     - None in the circuit. At tt (commit d568f12) a step down and back
+       during the 20 mV tone gave no fire up to 30 mV, one at 40 mV and 8
+       at 50 mV; with no carrier 50 mV gave no wake. The datasheet limits
+       steps to 30 mV.
      - ``supply_step`` runs of the wake bench, recorded in the datasheet.
    * - F8
      - Hot leakage of 11.9 pA from each of top1 and top2 against the 10 pA
