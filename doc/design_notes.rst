@@ -53,6 +53,20 @@ Whole-receiver run 2.3 times slower than its devices explain
   iterations fell from 31,612 to 13,888 with the default restored.
   Fix: ``set xtrtol=7`` in the configuration's ngspice start-up lines.
 
+Counter fell into three-hot states at ss_cold, 80 kHz
+  Seen: in the CI run of 8d3b2a9, the 10 kHz record of ``centre_gain`` at
+  ss_cold (80 kHz clock, 40 % duty, 382 periods) had 40 phase errors from
+  its 67th period on. Three phases were high at once (2, 4 and 7, then
+  shifting), about eight times, and the counter recovered to one phase
+  within five clocks each time. The 90 kHz record of the same run, and
+  every receiver run with the first comparator, had none. Eight-period
+  runs of the core at 80 kHz against a 0.2 ns reference had none either.
+  Cause: not found. The comparator's preamplifier is the only change in the
+  core since the runs without errors, and it does not load the counter, so
+  the step sequence that it changes is the suspect.
+  Fix: not made; centre_gain_phase_errors and centre_gain_match are on
+  signoff/pending.
+
 Co-simulation fell behind ngspice
   Seen: a ``wake`` run at tt printed "XSPICE time is behind vtime" and six
   "time reversal in Icarus Shim VPI" errors at 0.6756 ms, the edge on which
