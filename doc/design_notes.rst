@@ -61,9 +61,17 @@ Counter fell into three-hot states at ss_cold, 80 kHz
   within five clocks each time. The 90 kHz record of the same run, and
   every receiver run with the first comparator, had none. Eight-period
   runs of the core at 80 kHz against a 0.2 ns reference had none either.
-  Cause: not found. The comparator's preamplifier is the only change in the
-  core since the runs without errors, and it does not load the counter, so
-  the step sequence that it changes is the suspect.
+  Cause, found in part: a scratch copy of that run with the counter's
+  latches saved repeats the first error at the 67th period. The state
+  went from 1000 to 1101 instead of 1100. One time point spans the whole
+  rising edge of the internal clock (0 to 5.8 ns after the source's ramp
+  starts, no point at the ramp's end), and in that one step master latch 2
+  and slave latch 3 both flipped to 1 while their gates were off. Before
+  the edge the trapezoidal rule rang on the clock lines by +-1 mV from
+  step to step, at the 223 ns maximum step of the 80 kHz clock. The
+  comparator's preamplifier is the only change in the core since the runs
+  without errors; it does not load the counter, so it changed only the
+  step sequence.
   Fix: not made; centre_gain_phase_errors and centre_gain_match are on
   signoff/pending.
 
@@ -540,6 +548,24 @@ tt, ss_cold and ff_hot on the extracted array. That CI is 49 CPU-minutes above
 the 200-minute budget, and on two cores it would take about 2 h 5 min
 (249 / 2 minutes), still past CI's 120 minutes.
 
+The fresh-clone CI of 8d3b2a9 (the comparator's preamplifier and the
+cross_supply rows) took 1 h 43 min wall and 22,340 s user time
+(372 CPU-minutes) with up to ten other ngspice runs on the eight cores, and
+ended SIGNOFF FAIL on centre_gain at ss_cold (phase errors, see "Counter fell
+into three-hot states at ss_cold, 80 kHz") and on the DAC settling error,
+which now reads 0 to 0.001 mV and is declared as printed in mV. The CI of
+e54d9d7, with those items on signoff/pending, took 51 min 25 s wall and
+15,457 s user time (258 CPU-minutes), with three 0.2 ns reference runs
+sharing the machine for its first 20 minutes. It ended SIGNOFF OPEN on
+signoff/ortus_wake.toml and SIGNOFF PASS on signoff/ow_path_array.toml.
+That is 58 CPU-minutes above the 200-minute budget, about 2 h 9 min on two
+cores (258 / 2 minutes), past CI's 120 minutes (signoff/pending,
+cpu_budget). The time points and iterations per bench at tt did not grow
+with the preamplifier (wake 119,596 and 549,788 against 125,887 and
+567,294; rejection 39,934 and 180,689; centre_gain 86,540 and 392,734;
+supply 42,647 and 193,683). The cross_supply run adds 172,840 points and
+804,703 iterations, the longest single run of the CI.
+
 Time points and Newton iterations of the receiver benches at tt, from
 ngspice's ``rusage`` (before: 4596a6e, gear at trtol 1, maximum step tclk/56,
 50 % duty, ``signoff sim``; after: the CI run of 031db06, trapezoidal at
@@ -611,19 +637,19 @@ where the trapezoidal rule rings on the follower's output (``xmu=0.4``
 halved that at 7 % more time points).
 
 With the comparator's preamplifier (tree of d568f12, extracted array, DAC
-code 12 so that vth sits near vmid and decisions go both ways), the six
-pairs at 80 kHz were run. The phase order was the same in all six, with no
-phase error in either run, and 47 of the 48 decisions were the same. The
-one that differed (tt, 60 %, the first period after the release) was
-taken on 0.24 mV in the reference and on -0.001 mV at the benches'
-setting: vout differed by 0.23 mV in that first period, and by at most
-0.50 mV in any pair. After the first period vout agreed within 0.08 mV.
-The references took 1.14 million time points and 3,500 to 4,100 CPU-seconds
-each, against about 2,000 points and 14 to 20 CPU-seconds at the benches'
-setting. The six pairs at 720 kHz were not run with this comparator (about
-50 CPU-minutes each), and the trimmed code was compared only against a
-2.5 ns wake run (see below); both stay on signoff/pending
-(counter_setting_reference).
+code 12 so that vth sits near vmid and decisions go both ways), nine pairs
+were run: every corner at 80 kHz and both duties, and every corner at
+720 kHz and 40 %. The phase order was the same in all nine, with no phase
+error in either run, and 126 of the 128 decisions were the same. The two
+that differed were taken on 0.24 mV (tt, 80 kHz, 60 %, the first period
+after the release) and 0.14 mV (ss_cold, 720 kHz, 40 %) in the reference,
+where vout differed by 0.23 and 0.15 mV; vout differed by at most 0.50 mV
+in any pair. The 80 kHz references took 1.14 million time points and 3,500
+to 4,100 CPU-seconds each, the 720 kHz ones 0.90 million and about 4,100,
+against 2,000 and 12,000 points and 14 to 90 CPU-seconds at the benches'
+setting. The three pairs at 720 kHz and 60 % were not run with this
+comparator, and the trimmed code was compared only against a 2.5 ns wake
+run (see below); both stay on signoff/pending (counter_setting_reference).
 
 The wake record at a 2.5 ns step
 --------------------------------

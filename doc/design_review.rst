@@ -130,7 +130,9 @@ code and documents, and by short runs of its blocks and of the analog core.
        is not zero; project rows hold it at 0. The counter's latches hold
        through weak keepers on 50 fF storage nodes, which keep their state
        at trapezoidal integration, trtol 7 and tclk/56 (doc/design_notes.rst,
-       Clock generator).
+       Clock generator). Open again since the comparator's preamplifier: the
+       10 kHz record of centre_gain at ss_cold had 40 phase errors in the
+       CI run of 8d3b2a9, so that run prints no spread (signoff/pending).
      - Project rows ``*_phase_errors`` on rejection, centre_gain, wake and
        supply at every corner; the ``clockgen`` bench at 80 and 720 kHz,
        40 and 60 % duty.
@@ -139,8 +141,8 @@ code and documents, and by short runs of its blocks and of the analog core.
        CI's 120 minutes, and far past it on two cores.
      - serious
      - KLU, shorter records, and a counter that holds at trapezoidal
-       integration, trtol 7: the CI of 031db06 took 294 CPU-minutes, a third
-       of 876, still 94 above the 200-minute budget (signoff/pending,
+       integration, trtol 7: the CI of e54d9d7 took 258 CPU-minutes, 29 % of
+       876, still 58 above the 200-minute budget (signoff/pending,
        cpu_budget).
      - CPU, time points and iterations before and after in
        doc/design_notes.rst.
@@ -268,8 +270,13 @@ Review of the changed plan
    * - P5
      - Solver settings were compared only at tt and 50 % duty.
      - serious
-     - Receiver benches run at 40 % duty. The setting matched a 0.2 ns
-       reference in phase order and decisions in nine of twelve corner,
-       clock and duty pairs; the other three and the trimmed code are open
+     - Receiver benches run at 40 % duty. With the first comparator the
+       setting matched a 0.2 ns reference in phase order and decisions in
+       nine of twelve corner, clock and duty pairs. With the preamplifier,
+       nine pairs (80 kHz, and 720 kHz at 40 %) matched in phase order,
+       and in 126 of 128 decisions (the others were taken on 0.24 and
+       0.14 mV), and a whole wake record at a 2.5 ns step gave the same
+       trim and figures at tt. The 720 kHz pairs at 60 % and a trim at
+       0.2 ns are open
        (signoff/pending, counter_setting_reference).
      - The setting comparison in doc/design_notes.rst.

@@ -4,7 +4,7 @@ ortus-wake is a tracking band-pass wake-up detector for the 10 to 90 kHz
 low-frequency receiver of an automotive access and tyre-monitoring chip. An
 eight-path charge-sharing switched-capacitor filter, centred at the clock
 divided by eight, feeds a two-stage Miller op-amp follower and a StrongARM
-comparator. The comparator fires against a threshold from a 5-bit res_high_po
+comparator with a two-stage preamplifier. The comparator fires against a threshold from a 5-bit res_high_po
 string DAC, which a SystemVerilog block trims at power-up. The IP is built in
 SKY130 1.8 V devices and works over 1.62 to 1.98 V and -40 to 125 C.
 
@@ -20,35 +20,36 @@ rst_n ───►     (precharge while rst_n is low)               vth │     
 ## Results
 
 Every figure below comes from the CI run of `signoff run
-signoff/ortus_wake.toml` on commit 031db06 (fresh clone, SIGNOFF FAIL on
-wake_50mv alone, which is now on `signoff/pending`), with the path array as its
-extracted layout and the other blocks as schematics, unless the Run column
-names a `signoff sim` run.
+signoff/ortus_wake.toml` on commit e54d9d7 (fresh clone, SIGNOFF OPEN, so
+every item that failed is on `signoff/pending`), with the path array as its
+extracted layout and the other blocks as schematics.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| rejection at 1.25 fc, fc = 90 kHz | >= 14 dB (stretch 20) | 21.94 dB | 21.97 dB | 21.94 dB | rejection |
-| centre gain spread, 10 against 90 kHz | <= 1.5 dB | 0.030 dB | 0.007 dB | 0.033 dB | centre_gain |
-| missed cycles of the 50 mV tone after the 40th | 0 | 0 | 0 | 2 (sample 1; open) | wake |
+| rejection at 1.25 fc, fc = 90 kHz | >= 14 dB (stretch 20) | 21.97 dB | 21.96 dB | 21.96 dB | rejection |
+| centre gain spread, 10 against 90 kHz | <= 1.5 dB | 0.029 dB | no value (phase errors; open) | 0.033 dB | centre_gain |
+| missed cycles of the 50 mV tone after the 40th | 0 | 0 | 0 | 0 | wake |
 | fires during the 20 mV tone | 0 | 0 | 0 | 0 | wake |
 | wakes from reset to the first tone | 0 | 0 | 0 | 0 | wake |
-| phase errors in every receiver run | 0 | 0 | 0 | 0 | rejection, centre_gain, supply, wake |
-| threshold after trim above the quiet output | printed | 30.3 mV (no mismatch); 26.9 to 46.4 mV (samples) | 29.8 to 43.4 mV | 35.7 to 52.8 mV | wake |
-| follower phase margin, smaller of both clock states | >= 55 deg | 71.0 deg | 74.9 deg | 67.7 deg | follower_pm |
-| supply current at 1.8 V, 27 C, fc = 90 kHz | <= 85 uA | 13.3 uA | 12.3 uA | 15.0 uA | supply (tt, ss, ff process) |
+| phase errors in every receiver run | 0 | 0 | 40 (centre_gain at 10 kHz; open) | 0 | rejection, centre_gain, supply, wake |
+| threshold after trim above the quiet output | printed | 34.3 mV (no mismatch); 31.6 to 38.2 mV (samples) | 30.0 to 35.6 mV | 32.3 to 39.9 mV | wake |
+| trimmed at 1.62 V with +18 mV of offset, run at 1.98 V: missed 50 mV cycles, 20 mV fires, wakes | 0, 0, 0 | 0, 0, 0 | | | wake |
+| comparator at the receiver benches' integration: wrong decisions, hysteresis | 0, within +-0.5 mV | 0, 0.5 mV | 0, 0 mV | 0, 0 mV | comparator_step |
+| follower phase margin, smaller of both clock states | >= 55 deg | 70.3 deg | 74.3 deg | 66.8 deg | follower_pm |
+| supply current at 1.8 V, 27 C, fc = 90 kHz | <= 85 uA | 22.3 uA | 20.3 uA | 25.5 uA | supply (tt, ss, ff process) |
 | sample / share / read switch at vmid + 76 mV | <= 450 / 500 / 1800 kOhm | 11.6 / 16.2 / 13.3 | 43.7 / 59.6 / 49.3 | 7.2 / 10.2 / 8.4 | path |
 | read-bus capacitance, centre gain G | <= 40 fF, >= 0.93 | 28.3 fF, 0.964 | 31.1 fF, 0.965 | 27.3 fF, 0.961 | path |
-| DAC tap to vth, settling after 8 codes | <= 2500 kOhm, <= 0.4 mV | 61 kOhm, 0.073 mV | 367 kOhm, 0.110 mV | 26 kOhm, 0.110 mV | dac |
+| DAC tap to vth, settling after 8 codes | <= 2500 kOhm, <= 0.4 mV | 61 kOhm, 0.000 mV | 367 kOhm, 0.001 mV | 26 kOhm, 0.000 mV | dac |
 | clock recovery from all 16 states, walk mismatch | <= 8, 0 | 5, 0 | 5, 0 | 5, 0 | clockgen |
 | loaded Q, model agreement | 15 to 30, <= 1.5 dB | not built | | | signoff/pending |
 
 The wake rows run at every corner with three fixed-seed mismatch samples, and
 once at tt without mismatch; the table gives the worst of each corner. The
-path array alone (`signoff/ow_path_array.toml`, CI run of e923e69, SIGNOFF
-PASS) gives 21.58, 21.57 and 21.58 dB of rejection at tt, ss_cold and ff_hot on
-its extracted layout. The crossing corners (`make crossings`) are in
-`doc/design_notes.rst`; the conditions of use (supply steps, a supply change
-after the trim, a field during the trim) are in `doc/datasheet.rst`.
+path array alone (`signoff/ow_path_array.toml`, the same CI run, SIGNOFF PASS)
+gives 21.58, 21.57 and 21.58 dB of rejection at tt, ss_cold and ff_hot on its extracted layout.
+The crossing corners (`make crossings`) are in `doc/design_notes.rst`; the
+conditions of use (supply steps, a supply change after the trim, a field
+during the trim) are in `doc/datasheet.rst`.
 
 ## Setting up
 
