@@ -53,27 +53,14 @@ Whole-receiver run 2.3 times slower than its devices explain
   iterations fell from 31,612 to 13,888 with the default restored.
   Fix: ``set xtrtol=7`` in the configuration's ngspice start-up lines.
 
-Counter fell into three-hot states at ss_cold, 80 kHz
-  Seen: in the CI run of 8d3b2a9, the 10 kHz record of ``centre_gain`` at
-  ss_cold (80 kHz clock, 40 % duty, 382 periods) had 40 phase errors from
-  its 67th period on. Three phases were high at once (2, 4 and 7, then
-  shifting), about eight times, and the counter recovered to one phase
-  within five clocks each time. The 90 kHz record of the same run, and
-  every receiver run with the first comparator, had none. Eight-period
-  runs of the core at 80 kHz against a 0.2 ns reference had none either.
-  Cause, found in part: a scratch copy of that run with the counter's
-  latches saved repeats the first error at the 67th period. The state
-  went from 1000 to 1101 instead of 1100. One time point spans the whole
-  rising edge of the internal clock (0 to 5.8 ns after the source's ramp
-  starts, no point at the ramp's end), and in that one step master latch 2
-  and slave latch 3 both flipped to 1 while their gates were off. Before
-  the edge the trapezoidal rule rang on the clock lines by +-1 mV from
-  step to step, at the 223 ns maximum step of the 80 kHz clock. The
-  comparator's preamplifier is the only change in the core since the runs
-  without errors; it does not load the counter, so it changed only the
-  step sequence.
-  Fix: not made; centre_gain_phase_errors and centre_gain_match are on
-  signoff/pending.
+``signoff sim --at`` also ran the rows' own conditions
+  Seen: with the cross_supply rows in the configuration, ``signoff sim ...
+  wake --at supply_step=-0.01`` started a second run, the rows' conditions
+  with supply_step replaced, which took as long as the first.
+  Cause: a ``--at`` setting applies to every combination that the rows ask
+  for, the rows' ``at`` tables among them.
+  Fix: none in the configuration. Stop the second run when only the first
+  is wanted; the first run's figures are printed on their own line.
 
 Co-simulation fell behind ngspice
   Seen: a ``wake`` run at tt printed "XSPICE time is behind vtime" and six
@@ -325,6 +312,28 @@ Strobe rose before the read switch was off
   90 kHz, -2.98 mV at 10 kHz), the injection into C1 (0.76 and 0.69 mV) and
   the hot leakage from C2 (-4.99 and -4.93 pA, inside the 10 pA budget).
 
+Counter fell into three-hot states at ss_cold, 80 kHz
+  Seen: in the CI run of 8d3b2a9, the 10 kHz record of ``centre_gain`` at
+  ss_cold (80 kHz clock, 40 % duty, 382 periods) had 40 phase errors from
+  its 67th period on. Three phases were high at once (2, 4 and 7, then
+  shifting), about eight times, and the counter recovered to one phase
+  within five clocks each time. The 90 kHz record of the same run, and
+  every receiver run with the first comparator, had none. Eight-period
+  runs of the core at 80 kHz against a 0.2 ns reference had none either.
+  Cause, found in part: a scratch copy of that run with the counter's
+  latches saved repeats the first error at the 67th period. The state
+  went from 1000 to 1101 instead of 1100. One time point spans the whole
+  rising edge of the internal clock (0 to 5.8 ns after the source's ramp
+  starts, no point at the ramp's end), and in that one step master latch 2
+  and slave latch 3 both flipped to 1 while their gates were off. Before
+  the edge the trapezoidal rule rang on the clock lines by +-1 mV from
+  step to step, at the 223 ns maximum step of the 80 kHz clock. The
+  comparator's preamplifier is the only change in the core since the runs
+  without errors; it does not load the counter, so it changed only the
+  step sequence.
+  Fix: not made; centre_gain_phase_errors and centre_gain_match are on
+  signoff/pending.
+
 Conditions after the trim
 -------------------------
 
@@ -355,8 +364,9 @@ Trimmed at 1.62 V and run at 1.98 V, the 50 mV tone missed cycles
   trip point. The 50 mV tone reaches the decisions at about 0.95 x 0.924 of
   its peak (centre gain, and the peak midway between two decisions), 44 mV,
   which leaves about 3 mV for the comparator's offset and kick.
-  Fix: the comparator's preamplifier (see "Comparator decisions set by the
-  integration step"). The same four runs with it (``signoff sim``, tree of
+  Fix, in part: the comparator's preamplifier (see "Comparator decisions set
+  by the integration step"). The taps still scale with the supply. The same
+  four runs with it (``signoff sim``, tree of
   d568f12) missed no 50 mV cycle and had no fire in the 20 mV tone. In the
   failing case the threshold stood 41.5 mV above the quiet output at
   1.98 V, averaged over the 100 clocks before the tones, against about
