@@ -575,6 +575,10 @@ with the preamplifier (wake 119,596 and 549,788 against 125,887 and
 567,294; rejection 39,934 and 180,689; centre_gain 86,540 and 392,734;
 supply 42,647 and 193,683). The cross_supply run adds 172,840 points and
 804,703 iterations, the longest single run of the CI.
+The fresh-clone CI of d015433 (the same circuits, benches and rows as
+e54d9d7), alone on the eight cores, took 40 min 36 s wall and 13,765 s user
+time (229 CPU-minutes), about 1 h 55 min on two cores, and ended SIGNOFF
+OPEN and SIGNOFF PASS with exit 0.
 
 Time points and Newton iterations of the receiver benches at tt, from
 ngspice's ``rusage`` (before: 4596a6e, gear at trtol 1, maximum step tclk/56,
