@@ -6,7 +6,7 @@ XSCHEM_FLAGS = -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory;
 CELLS = ow_clockgen ow_path_array ow_follower ow_dac ow_comparator
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test pytest signoff wake crossings clean
+.PHONY: all netlist rtl test pytest signoff wake crossings steps clean
 
 all: netlist rtl layout
 
@@ -42,6 +42,10 @@ JOBS ?= 2
 
 crossings: all
 	set -o pipefail; signoff sim crossings/ow_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings | tee build/crossings.txt
+
+# Clock generator counting at coarse integration steps, outside CI
+steps: all
+	set -o pipefail; signoff sim stress/ow_steps.toml clockgen_steps --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/steps | tee build/steps.txt
 
 clean:
 	rm -rf build

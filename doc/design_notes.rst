@@ -298,6 +298,8 @@ Closed latches flipped in one time point
   The receiver benches now integrate with the trapezoidal rule at trtol 7,
   KLU, and a maximum step of tclk/56; ``set xtrtol=7`` keeps trtol at 7 in
   the decks with XSPICE bridges.
+  The keepers were lengthened to 0.42/15 um later; see "Counter fell into
+  three-hot states at ss_cold, 80 kHz".
 
 Strobe rose before the read switch was off
   Cause: strobe was one inverter from clk, and the phase lines two gates and a
@@ -320,19 +322,74 @@ Counter fell into three-hot states at ss_cold, 80 kHz
   within five clocks each time. The 90 kHz record of the same run, and
   every receiver run with the first comparator, had none. Eight-period
   runs of the core at 80 kHz against a 0.2 ns reference had none either.
-  Cause, found in part: a scratch copy of that run with the counter's
-  latches saved repeats the first error at the 67th period. The state
-  went from 1000 to 1101 instead of 1100. One time point spans the whole
-  rising edge of the internal clock (0 to 5.8 ns after the source's ramp
-  starts, no point at the ramp's end), and in that one step master latch 2
-  and slave latch 3 both flipped to 1 while their gates were off. Before
-  the edge the trapezoidal rule rang on the clock lines by +-1 mV from
-  step to step, at the 223 ns maximum step of the 80 kHz clock. The
-  comparator's preamplifier is the only change in the core since the runs
-  without errors; it does not load the counter, so it changed only the
-  step sequence.
-  Fix: not made; centre_gain_phase_errors and centre_gain_match are on
-  signoff/pending.
+  Cause: a scratch copy of that run with the counter's latches saved
+  repeats the first error at the 67th period. One time point spans the
+  whole rising edge of the internal clock (0 to 5.8 ns after the source's
+  ramp starts; ngspice set no time point at the ramp's end), and in that
+  one step closed latches flipped while their gates were off: master
+  latch 2's node fell from 1.62 V to 0.47 V, pulled through its own
+  keeper, whose input had already switched. The keeper of 0.42/2 um gives
+  about 21 uA at ss_cold (one device at the ss model, -40 C, gate at
+  1.62 V, drain at 0.9 V), enough to move the 50 fF node by a volt within
+  one such step, so the flipped state is also a solution of the step.
+  Before the edge the trapezoidal rule rang on the clock lines by +-1 mV
+  from step to step, at the 223 ns maximum step of the 80 kHz clock.
+  Fix: keepers of 0.42/15 um, about 3.1 uA in the same one-device test.
+  An nfet of L = 20 um gave nan at ss, -40 C and zero bias, so the
+  operating point failed; L = 15 does not. Two other changes were tried
+  and dropped: keepers switched on only after the other latch clock, with
+  and without a second delay (still 1 to 76 wrong transitions in a run at
+  some of the settings below), and a dynamic counter without keepers
+  (99 wrong of 199 transitions at ff_hot and 80 kHz, from leakage). The
+  table counts wrong state transitions of the clock generator alone (30 fF loads,
+  200 clocks; scratch runs of the schematic) at every corner, 80 and
+  720 kHz, 40 and 60 % duty, 12 runs for each setting. "Free" means
+  trtol 10000, so that nearly every step is the maximum step, tclk/56.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Setting
+       - Keepers 0.42/2 um
+       - Keepers 0.42/15 um
+     * - trapezoidal, trtol 7 (benches')
+       - 24 (ss_cold: 17 at 80 kHz, 60 %; 7 at 720 kHz, 40 %)
+       - 0
+     * - trapezoidal, trtol 20
+       - 30
+       - 0
+     * - trapezoidal, trtol 50
+       - 9
+       - 0
+     * - gear, trtol 7
+       - 0
+       - 0
+     * - trapezoidal, free
+       - 219
+       - 0
+     * - gear, free
+       - 148
+       - 0
+
+  ``make steps`` runs the committed form of these runs
+  (benches/clockgen_steps.sp, with the benches' setting and both free
+  settings, 30 fF of MIM on every output) at tt, ss_cold and ff_hot:
+  0 wrong transitions in each corner's 12 runs of 199 (``signoff sim
+  stress/ow_steps.toml clockgen_steps`` of this tree).
+  The keepers load each latch output with about 110 fF of gate (12.6 um2
+  at about 8.5 fF/um2, an estimate), which
+  raised the clock generator's current at 720 kHz from 0.98 to 1.09 uA
+  at tt (``signoff sim`` of the clockgen bench; 0.71 to 0.81 uA at
+  ss_cold, 9.76 to 9.87 uA at ff_hot, where leakage dominates).
+  The receiver's own record: ``signoff sim`` of centre_gain at ss_cold on
+  this tree gives phase_errors 0 and a centre-gain spread of 0.027 dB
+  (-0.459 dB at 10 kHz, -0.486 dB at 90 kHz). Against a 0.2 ns
+  reference (scratch runs of ow_core on this tree with the extracted
+  array: gear, trtol 1, reltol 1e-3, eight periods after the release with
+  20 mV tones at fc and 1.25 fc), the six 80 kHz pairs, every corner at
+  40 and 60 % duty, matched in phase order and in 47 of 48 decisions; the other was
+  taken at vout - vth = +0.237 mV in the first period after the release,
+  where the two runs' vout differ by 0.25 mV, as with the earlier keepers.
 
 Conditions after the trim
 -------------------------

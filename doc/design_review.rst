@@ -128,11 +128,12 @@ code and documents, and by short runs of its blocks and of the analog core.
      - serious
      - Every receiver bench prints phase_errors and no other figure when it
        is not zero; project rows hold it at 0. The counter's latches hold
-       through weak keepers on 50 fF storage nodes, which keep their state
-       at trapezoidal integration, trtol 7 and tclk/56 (doc/design_notes.rst,
-       Clock generator). Open again since the comparator's preamplifier: the
-       10 kHz record of centre_gain at ss_cold had 40 phase errors in the
-       CI run of 8d3b2a9, so that run prints no spread (signoff/pending).
+       through keepers of 0.42/15 um on 50 fF storage nodes. With the
+       earlier 0.42/2 um keepers the 10 kHz record of centre_gain at
+       ss_cold had 40 phase errors (CI run of 8d3b2a9); with the weaker
+       keepers the clock generator alone counted without error in 72
+       scratch runs up to trtol 10000, and ``make steps`` counts it at
+       three corners (doc/design_notes.rst, Clock generator).
      - Project rows ``*_phase_errors`` on rejection, centre_gain, wake and
        supply at every corner; the ``clockgen`` bench at 80 and 720 kHz,
        40 and 60 % duty.

@@ -24,8 +24,9 @@ LENGTH = 0.15
 DELAY_LENGTH = 250
 DELAY_SIDE = 7
 
-# Weak latch keepers: 0.42/2 um, a tenth of a minimum inverter's drive
-KEEPER_W, KEEPER_L = 0.42, 2
+# Weak latch keepers: 0.42/15 um, about 3 uA at ss_cold
+# (an nfet of L=20 gives nan in the ss model at -40 C and zero bias)
+KEEPER_W, KEEPER_L = 0.42, 15
 
 # Latch storage nodes: 50 fF of MIM each, written in about 0.5 ns
 STORE_SIDE = 5
@@ -197,8 +198,8 @@ def build():
 
     # Place flip-flops
     sheet.text("The slave input has an inverter of its own, so that opening the slave cannot pull the master's hold loop.", 0, -200, 0.2)
-    sheet.text("Each latch holds through a weak keeper (0.42/2 um). With minimum keepers, a closed latch", 0, -175, 0.2)
-    sheet.text("flipped in simulation in the first step after a clock edge at steps of 20 to 30 ns.", 0, -150, 0.2)
+    sheet.text("Each latch holds through a weak keeper (0.42/15 um). With 0.42/2 um keepers, a closed latch", 0, -175, 0.2)
+    sheet.text("flipped in simulation in one coarse step across a clock edge; at 0.42/15 um none did at any step up to tclk/56.", 0, -150, 0.2)
     sheet.text("Each storage node also carries 50 fF, so that one coarse step cannot swing it past mid-supply.", 0, -125, 0.2)
     for bit in range(4):
         y = bit * PITCH_Y * 2

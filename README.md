@@ -47,7 +47,8 @@ The wake rows run at every corner with three fixed-seed mismatch samples, and
 once at tt without mismatch; the table gives the worst of each corner. The
 path array alone (`signoff/ow_path_array.toml`, the same CI run, SIGNOFF PASS)
 gives 21.58, 21.57 and 21.58 dB of rejection at tt, ss_cold and ff_hot on its extracted layout.
-The crossing corners (`make crossings`) are in `doc/design_notes.rst`; the
+The crossing corners (`make crossings`) and the clock generator's count at
+coarse integration steps (`make steps`) are in `doc/design_notes.rst`; the
 conditions of use (supply steps, a supply change after the trim, a field
 during the trim) are in `doc/datasheet.rst`.
 
@@ -98,4 +99,5 @@ make test
 | owmeas/ | measurement code (tone amplitude by DFT over whole cycles, gain, fire counts) |
 | scripts/ | generators of the regular schematics |
 | signoff/ | configuration, locked limits, open items |
+| crossings/, stress/ | configurations of the runs outside CI (`make crossings`, `make steps`) |
 | doc/ | datasheet, design review, design notes |
