@@ -390,6 +390,10 @@ Counter fell into three-hot states at ss_cold, 80 kHz
   40 and 60 % duty, matched in phase order and in 47 of 48 decisions; the other was
   taken at vout - vth = +0.237 mV in the first period after the release,
   where the two runs' vout differ by 0.25 mV, as with the earlier keepers.
+  The six 720 kHz pairs (40 periods each) matched in phase order and in
+  234 of 240 decisions, the others taken at 0.08 to 0.49 mV from vth; the
+  references of the 40 % pairs are those of the earlier keepers, which
+  count without error at 0.2 ns.
 
 Conditions after the trim
 -------------------------
@@ -636,6 +640,14 @@ The fresh-clone CI of d015433 (the same circuits, benches and rows as
 e54d9d7), alone on the eight cores, took 40 min 36 s wall and 13,765 s user
 time (229 CPU-minutes), about 1 h 55 min on two cores, and ended SIGNOFF
 OPEN and SIGNOFF PASS with exit 0.
+
+A looser truncation error does not pay. With the 0.42/15 um keepers the
+counter held at trtol 15 and 30 in the same twelve reference pairs (no
+phase error), but the pairs took only 14 and 21 % fewer time points in
+all, and the comparator's decisions left the reference: 37 of 288
+differed at trtol 15 (at up to 0.61 mV from vth) and 32 at trtol 30 (up
+to 2.7 mV), against 7 at trtol 7 (up to 0.49 mV). The receiver benches
+stay at trtol 7.
 
 Time points and Newton iterations of the receiver benches at tt, from
 ngspice's ``rusage`` (before: 4596a6e, gear at trtol 1, maximum step tclk/56,
