@@ -640,6 +640,23 @@ The fresh-clone CI of d015433 (the same circuits, benches and rows as
 e54d9d7), alone on the eight cores, took 40 min 36 s wall and 13,765 s user
 time (229 CPU-minutes), about 1 h 55 min on two cores, and ended SIGNOFF
 OPEN and SIGNOFF PASS with exit 0.
+The fresh-clone CI of b64f21d (keepers of 0.42/15 um; centre_gain at
+ss_cold back on its rows), alone on the eight cores, took 37 min 19 s wall
+and 12,529 s user time (209 CPU-minutes), about 1 h 45 min on two cores
+(209 / 2 minutes), and ended SIGNOFF OPEN on signoff/ortus_wake.toml (31 of
+39 spec items passed, every other one on signoff/pending) and SIGNOFF PASS
+on signoff/ow_path_array.toml, with exit 0. It is 9 CPU-minutes above the
+200-minute budget, with the model and the logic's checks still to add. The
+weaker keepers cost the receiver benches 2 to 3 % more time points and
+iterations at tt (wake 122,367 and 566,468; rejection 40,908 and 185,269;
+centre_gain 88,539 and 402,236; supply 43,690 and 201,258; cross_supply
+177,533 and 829,295), so the lower user time comes from the machine, not
+the circuit. Against the CI of e54d9d7 (the circuits of d015433), the
+rejection moved by at most 0.005 dB (21.961, 21.965 and 21.956 dB at tt,
+ss_cold and ff_hot), the centre-gain spread not at all in its third
+decimal (0.029 and 0.033 dB at tt and ff_hot), the thresholds of the wake
+runs by at most 0.003 mV, and the supply current rose by 0.1 uA;
+centre_gain at ss_cold now prints 0.027 dB.
 
 A looser truncation error does not pay. With the 0.42/15 um keepers the
 counter held at trtol 15 and 30 in the same twelve reference pairs (no

@@ -20,23 +20,23 @@ rst_n ───►     (precharge while rst_n is low)               vth │     
 ## Results
 
 Every figure below comes from the CI run of `signoff run
-signoff/ortus_wake.toml` on commit e54d9d7 (fresh clone, SIGNOFF OPEN, so
+signoff/ortus_wake.toml` on commit b64f21d (fresh clone, SIGNOFF OPEN, so
 every item that failed is on `signoff/pending`), with the path array as its
 extracted layout and the other blocks as schematics.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| rejection at 1.25 fc, fc = 90 kHz | >= 14 dB (stretch 20) | 21.97 dB | 21.96 dB | 21.96 dB | rejection |
-| centre gain spread, 10 against 90 kHz | <= 1.5 dB | 0.029 dB | no value (phase errors; open) | 0.033 dB | centre_gain |
+| rejection at 1.25 fc, fc = 90 kHz | >= 14 dB (stretch 20) | 21.96 dB | 21.96 dB | 21.96 dB | rejection |
+| centre gain spread, 10 against 90 kHz | <= 1.5 dB | 0.029 dB | 0.027 dB | 0.033 dB | centre_gain |
 | missed cycles of the 50 mV tone after the 40th | 0 | 0 | 0 | 0 | wake |
 | fires during the 20 mV tone | 0 | 0 | 0 | 0 | wake |
 | wakes from reset to the first tone | 0 | 0 | 0 | 0 | wake |
-| phase errors in every receiver run | 0 | 0 | 40 (centre_gain at 10 kHz; open) | 0 | rejection, centre_gain, supply, wake |
-| threshold after trim above the quiet output | printed | 34.3 mV (no mismatch); 31.6 to 38.2 mV (samples) | 30.0 to 35.6 mV | 32.3 to 39.9 mV | wake |
+| phase errors in every receiver run | 0 | 0 | 0 | 0 | rejection, centre_gain, supply, wake |
+| threshold after trim above the quiet output | printed | 34.3 mV (no mismatch); 31.5 to 38.2 mV (samples) | 30.0 to 35.6 mV | 32.3 to 39.9 mV | wake |
 | trimmed at 1.62 V with +18 mV of offset, run at 1.98 V: missed 50 mV cycles, 20 mV fires, wakes | 0, 0, 0 | 0, 0, 0 | | | wake |
 | comparator at the receiver benches' integration: wrong decisions, hysteresis | 0, within +-0.5 mV | 0, 0.5 mV | 0, 0 mV | 0, 0 mV | comparator_step |
 | follower phase margin, smaller of both clock states | >= 55 deg | 70.3 deg | 74.3 deg | 66.8 deg | follower_pm |
-| supply current at 1.8 V, 27 C, fc = 90 kHz | <= 85 uA | 22.3 uA | 20.3 uA | 25.5 uA | supply (tt, ss, ff process) |
+| supply current at 1.8 V, 27 C, fc = 90 kHz | <= 85 uA | 22.4 uA | 20.4 uA | 25.6 uA | supply (tt, ss, ff process) |
 | sample / share / read switch at vmid + 76 mV | <= 450 / 500 / 1800 kOhm | 11.6 / 16.2 / 13.3 | 43.7 / 59.6 / 49.3 | 7.2 / 10.2 / 8.4 | path |
 | read-bus capacitance, centre gain G | <= 40 fF, >= 0.93 | 28.3 fF, 0.964 | 31.1 fF, 0.965 | 27.3 fF, 0.961 | path |
 | DAC tap to vth, settling after 8 codes | <= 2500 kOhm, <= 0.4 mV | 61 kOhm, 0.000 mV | 367 kOhm, 0.001 mV | 26 kOhm, 0.000 mV | dac |
