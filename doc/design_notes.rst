@@ -531,6 +531,12 @@ corner; nothing failed.
      - 0, 18.0, 0.25
      - 0, 5.6, -0.25
 
+With the keepers of 0.42/15 um, the clock generator's bench was run again
+at the four crossing corners (``signoff sim crossings/ow_crossings.toml
+clockgen`` on commit 12f792f): order errors 0, worst recovery 5 periods,
+walk mismatch 0 at each, as above; its current at 720 kHz was 1.12, 5.24,
+0.67 and 11.04 uA in the table's order.
+
 CPU cost
 --------
 
@@ -780,4 +786,19 @@ setting within 0.003 mV, and every count was the same:
    * - samples of wake high (40 a clock period)
      - 3,080
      - 3,080
+
+With the keepers of 0.42/15 um the record was run again at a 2.5 ns step
+(``signoff sim ... wake --at tmax=2.5e-9`` on commit 12f792f, time-out raised
+in a scratch copy of the configuration): at tt without mismatch, and samples
+1 and 2 at ss_cold and ff_hot. Every run had no phase error and no solver
+message, and every count (fires in the 20 mV tone, missed 50 mV cycles,
+false wakes) was 0 in both settings. Four runs trimmed to the same code as
+the CI run of b64f21d, with thresholds within 0.005 mV. At ff_hot,
+sample 1, the 2.5 ns run trimmed one code higher: vth after trim 37.186 mV
+against 32.882 mV (36.58 against 32.28 mV above the trip point). The code
+rests on a comparator decision during the trim, and the benches' setting
+moves vout by up to about 0.5 mV against a fine step (the reference pairs
+above), so a trip point that close to a decision level can land either
+way. Both thresholds meet every wake row; the difference stays on
+signoff/pending (counter_setting_reference).
 
