@@ -663,6 +663,12 @@ ss_cold and ff_hot), the centre-gain spread not at all in its third
 decimal (0.029 and 0.033 dB at tt and ff_hot), the thresholds of the wake
 runs by at most 0.003 mV, and the supply current rose by 0.1 uA;
 centre_gain at ss_cold now prints 0.027 dB.
+The fresh-clone CI of e6dd801 (the same circuits, benches and rows; only
+documents and pending reasons changed) took 41 min 39 s wall and 13,968 s
+user time (233 CPU-minutes), alone on the same machine, and ended SIGNOFF
+OPEN (31 of 39 spec items) and SIGNOFF PASS with exit 0. Two CIs of one
+circuit thus took 209 and 233 CPU-minutes, 9 and 33 above the budget,
+about 1 h 45 min and 1 h 57 min on two cores.
 
 A looser truncation error does not pay. With the 0.42/15 um keepers the
 counter held at trtol 15 and 30 in the same twelve reference pairs (no

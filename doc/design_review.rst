@@ -142,9 +142,10 @@ code and documents, and by short runs of its blocks and of the analog core.
        CI's 120 minutes, and far past it on two cores.
      - serious
      - KLU, shorter records, and a counter that holds at trapezoidal
-       integration, trtol 7: the CI of b64f21d took 209 CPU-minutes, 24 % of
-       876, still 9 above the 200-minute budget before the model and the
-       logic's checks are added (signoff/pending, cpu_budget).
+       integration, trtol 7: the CIs of b64f21d and e6dd801 took 209 and
+       233 CPU-minutes, 24 and 27 % of 876, still 9 and 33 above the
+       200-minute budget before the model and the logic's checks are added
+       (signoff/pending, cpu_budget).
      - CPU, time points and iterations before and after in
        doc/design_notes.rst.
    * - F3
