@@ -87,10 +87,10 @@ foreach freq 80e3 720e3
       let b2 = interpolate({$tran}.v(xdut.q2)) gt half
       let b3 = interpolate({$tran}.v(xdut.q3)) gt half
 
-      * Next state of the drawn logic: q0 = not q3, q1 = q0, q2 = q1 and (q0 or q2), q3 = q2
+      * Legal Johnson successor: q0 = not q3, the others shift; an illegal state counts too
       let n0 = 1 - b3[0,198]
       let n1 = b0[0,198]
-      let n2 = b1[0,198] * ((b0[0,198] + b2[0,198]) gt 0)
+      let n2 = b1[0,198]
       let n3 = b2[0,198]
       let miss = (n0 ne b0[1,199]) + (n1 ne b1[1,199]) + (n2 ne b2[1,199]) + (n3 ne b3[1,199])
       let wrong = mean(miss gt 0)*199

@@ -375,7 +375,9 @@ Counter fell into three-hot states at ss_cold, 80 kHz
   (benches/clockgen_steps.sp, with the benches' setting and both free
   settings, 30 fF of MIM on every output) at tt, ss_cold and ff_hot:
   0 wrong transitions in each corner's 12 runs of 199 (``signoff sim
-  stress/ow_steps.toml clockgen_steps`` of this tree).
+  stress/ow_steps.toml clockgen_steps``). The bench counts a transition as
+  wrong when it is not the legal Johnson successor, so an illegal state
+  counts too, and it does not copy the drawn correction logic.
   The keepers load each latch output with about 110 fF of gate (12.6 um2
   at about 8.5 fF/um2, an estimate), which
   raised the clock generator's current at 720 kHz from 0.98 to 1.09 uA
