@@ -151,6 +151,10 @@ class Layout:
         x1, y1, x2, y2 = (grid(v) for v in (x1, y1, x2, y2))
         self.lines.append(f"r {layer} {x1} {y1} {x2} {y2}")
 
+    def erase(self, layer, x1, y1, x2, y2):
+        x1, y1, x2, y2 = (grid(v) for v in (x1, y1, x2, y2))
+        self.lines.append(f"e {layer} {x1} {y1} {x2} {y2}")
+
     def label(self, name, layer, x1, y1, x2, y2, index):
         x1, y1, x2, y2 = (grid(v) for v in (x1, y1, x2, y2))
         self.lines.append(f"pin {name} {layer} {x1} {y1} {x2} {y2} {index}")
@@ -180,7 +184,10 @@ P_GATE_CONTACT = 14.9
 NWELL_TOP = 15.3
 PHB_BUS = 16.0
 BAND = 23.0
-SHIELDS = (7.6, 13.0, 22.5)
+SHIELDS = (7.6, 10.5, 13.0, 22.5)
+RISER_DOWN = 14.3
+RISER_UP = 22.68
+PHB_SHIELD = (15.06, 22.24)
 TRACK_PITCH = 1.2
 VIA3_ROW = BAND + 2 * PATHS * TRACK_PITCH + 0.5
 SHEET = VIA3_ROW + 1.5
@@ -197,9 +204,10 @@ ARRAY_X = LEFT + MARGIN
 ARRAY_Y = SHEET + MARGIN
 PAD_INSET = 0.3
 WIRE = 0.4
-# wire slots in a gap, from the capacitor edge on its left: top1 and top2 of the
-# left column's right-hand path, then top2 and top1 of the right column's left-hand path
-SLOTS = (0.8, 1.6, 3.0, 3.8)
+HOLE_MARGIN = 0.65
+# Wire slots in a gap, from the capacitor edge on its left: the near and far wire of the
+# left column, then the far and near wire of the right column
+SLOTS = (0.8, 1.55, 3.05, 3.8)
 GATE_PITCH = LENGTH + INNER
 PAIR_PITCH = 5.7
 
@@ -209,39 +217,66 @@ def units_per_path():
 
 
 def column_assignment():
-    """Which path and net each array unit belongs to.
+    """Path and net of each array unit, and the wires on each side of each column.
 
-    Column c and column 7 - c hold paths 2c and 2c + 1. Rows alternate A, B, B, A
-    down column c, and column 7 - c holds the complement mirrored top to bottom,
-    so both paths have their centroid at the array centre. C1 of each path is its
-    lowest unit in column c, so that its wire ends below every C2 stub beside it.
+    Columns 2 to 5 each hold two paths with their C1 units in the middle rows: a low path
+    (C1 in the lower middle rows, C2 below it) and a high path (C1 above, C2 above that).
+    Each path puts the rest of its C2 units on one side of an outer column in the upper half
+    of the array and on one side of another outer column in the lower half, the low path's
+    above the high path's. That puts each C2 centroid on its C1 row, and on its C1 column
+    for the paths in columns 3 and 4. The paths in columns 2 and 5 end 9 um off in x.
+    A C1 wire shares its side of the column only with the C2 wire of its own path.
     """
     rows = units_per_path()
-    cells = {}
-    for pair in range(PATHS // 2):
-        left, right = pair, PATHS - 1 - pair
-        first, second = 2 * pair, 2 * pair + 1
-        for row in range(rows):
-            a_here = row % 4 in (0, 3)
-            cells[(row, left)] = first if a_here else second
-            mirrored = rows - 1 - row
-            a_there = mirrored % 4 in (0, 3)
-            cells[(row, right)] = second if a_there else first
+    middle = rows // 2
+    if PATHS != 8 or middle < C1_UNITS:
+        raise SystemExit(f"no layout for {PATHS} paths of {unit_count(C1_UNITS)} + {unit_count(C2_UNITS)}")
+    core = list(range(middle - C1_UNITS, middle + C1_UNITS))
+    lower = list(range(core[0]))
+    upper = list(range(core[-1] + 1, rows))
+    high_outer = C2_UNITS - len(upper)
+    high_in_lower = high_outer // 2
+    high_in_upper = high_outer - high_in_lower
+    outer_rows = {"lower": (list(range(high_in_lower)), list(range(high_in_lower, middle))),
+                  "upper": (list(range(middle, middle + high_in_upper)), list(range(middle + high_in_upper, rows)))}
+    wires = []
+
+    # Fill the central columns: column, low path side, low and high path, outer columns above and below
+    for column, side, low_path, high_path, above, below in ((2, "A", 0, 1, 6, 0), (3, "A", 2, 3, 0, 6),
+                                                            (4, "B", 4, 5, 7, 1), (5, "B", 6, 7, 1, 7)):
+        other = "B" if side == "A" else "A"
+        wires += [(column, side, low_path, "top2", lower), (column, side, low_path, "top1", core[:C1_UNITS]),
+                  (column, other, high_path, "top1", core[C1_UNITS:]), (column, other, high_path, "top2", upper)]
+
+        # Fill the outer columns, upper half on side A left of the centre and on side B right of it
+        for outer, part in ((above, "upper"), (below, "lower")):
+            outer_side = "A" if (outer < PATHS // 2) == (part == "upper") else "B"
+            near, far = outer_rows[part]
+            wires += [(outer, outer_side, high_path, "top2", near), (outer, outer_side, low_path, "top2", far)]
+
+    # Check that each side takes at most two wires, the nearer ending below every stub of the farther
     assignment = {}
-    for pair in range(PATHS // 2):
-        left = pair
-        for path in (2 * pair, 2 * pair + 1):
-            own = [row for row in range(rows) if cells[(row, left)] == path]
-            if len(own) < C1_UNITS:
-                raise SystemExit(f"C1 of path {path} does not fit in column {left}")
-            c1_rows = set(own[:C1_UNITS])
-            for column in (left, PATHS - 1 - pair):
-                for row in range(rows):
-                    if cells[(row, column)] != path:
-                        continue
-                    net = "top1" if column == left and row in c1_rows else "top2"
-                    assignment[(row, column)] = (path, net)
-    return assignment, rows
+    sides = {}
+    for column, side, path, net, owned in wires:
+        if not owned:
+            continue
+        for row in owned:
+            if (row, column) in assignment:
+                raise SystemExit(f"unit {row}, {column} assigned twice")
+            assignment[(row, column)] = (path, net)
+        reach = core[-1] if net == "top1" else max(owned)
+        sides.setdefault((column, side), []).append((min(owned), reach, path, net, sorted(owned)))
+    for path in range(PATHS):
+        counts = [sum(1 for owner in assignment.values() if owner == (path, net)) for net in ("top1", "top2")]
+        if counts != [C1_UNITS, C2_UNITS]:
+            raise SystemExit(f"path {path} holds {counts[0]} + {counts[1]} units")
+    if len(assignment) != PATHS * rows:
+        raise SystemExit("array units left unassigned")
+    for key, entries in sides.items():
+        entries.sort()
+        if len(entries) > 2 or (len(entries) == 2 and entries[0][1] >= entries[1][0]):
+            raise SystemExit(f"column {key[0]} side {key[1]}: wires cross")
+    return assignment, sides, rows
 
 
 def column_x(column):
@@ -252,13 +287,13 @@ def row_y(row):
     return ARRAY_Y + PITCH_Y * (row + 1)
 
 
-def slot_x(column, side, net):
-    """Left edge of a wire beside a column: side 'A' is the gap left of it, 'B' right."""
+def slot_x(column, side, order):
+    """Left edge of a wire beside a column: side 'A' is the gap left of it, 'B' right; order 0 is nearer."""
     if side == "A":
         edge = column_x(column - 1) + UNIT
-        return edge + (SLOTS[3] if net == "top1" else SLOTS[2])
+        return edge + (SLOTS[3] if order == 0 else SLOTS[2])
     edge = column_x(column) + UNIT
-    return edge + (SLOTS[0] if net == "top1" else SLOTS[1])
+    return edge + (SLOTS[0] if order == 0 else SLOTS[1])
 
 
 def switch_pair(layout, origin, first, nets):
@@ -321,7 +356,7 @@ def switch_pair(layout, origin, first, nets):
     return origin - 0.6, right + 0.6
 
 
-def draw(assignment, rows):
+def draw(assignment, sides, rows):
     layout = Layout()
     columns = PATHS
     right_edge = column_x(columns) + UNIT + MARGIN
@@ -348,6 +383,8 @@ def draw(assignment, rows):
     # Shield the phase buses from vin, rd and the band with vss lines. Without them the
     # outermost phase lines coupled 0.3 to 0.6 fF into rd, vin and top1 over 4 um of open
     # metal2, and the kick on the floating read bus once per carrier cycle cost 1.3 dB of gain.
+    # The line between vin and rd keeps vin off the read bus while it floats: unshielded, the
+    # two buses held 2.6 fF and rd followed about 12 % of vin, unfiltered.
     for y in SHIELDS:
         layout.rect("m2", start, y, stop, y + LOCAL_BUS)
 
@@ -400,24 +437,28 @@ def draw(assignment, rows):
             layout.rect("m4", *box)
             layout.rect("via3", *via)
 
-    # Top-plate wires in the gaps, each ending at its highest stub
+    # Top-plate wires in the gaps. Every C1 wire runs up to the top C1 row, past its own
+    # stub where that lies lower, so that the eight C1 units carry the same wire.
     layout.comment("top-plate wires")
-    wires = {}
-    for (row, column), (path, net) in assignment.items():
-        side = "A" if path % 2 == 0 else "B"
-        wires.setdefault((column, side, net, path), []).append(row)
-    for (column, side, net, path), owned in sorted(wires.items()):
-        x = slot_x(column, side, net)
-        top = row_y(max(owned)) + UNIT / 2 + 0.3
-        layout.rect("m4", x, VIA3_ROW - 0.03, x + WIRE, top)
-        layout.rect("via3", x + WIRE / 2 - 0.16, VIA3_ROW, x + WIRE / 2 + 0.16, VIA3_ROW + 0.32)
-        for row in owned:
-            yc = row_y(row) + UNIT / 2
-            if side == "A":
-                layout.rect("m4", x, yc - 0.3, column_x(column) + PAD_INSET, yc + 0.3)
-            else:
-                layout.rect("m4", column_x(column) + UNIT - PAD_INSET, yc - 0.3, x + WIRE, yc + 0.3)
-        nets[f"{net}_{path}"]["risers"].append(x + WIRE / 2)
+    for (column, side), entries in sorted(sides.items()):
+        for order, (_, reach, path, net, owned) in enumerate(entries):
+            x = slot_x(column, side, order)
+            top = row_y(reach) + UNIT / 2 + 0.3
+            layout.rect("m4", x, VIA3_ROW - 0.03, x + WIRE, top)
+            layout.rect("via3", x + WIRE / 2 - 0.16, VIA3_ROW, x + WIRE / 2 + 0.16, VIA3_ROW + 0.32)
+            for row in owned:
+                yc = row_y(row) + UNIT / 2
+                if side == "A":
+                    layout.rect("m4", x, yc - 0.3, column_x(column) + PAD_INSET, yc + 0.3)
+                else:
+                    layout.rect("m4", column_x(column) + UNIT - PAD_INSET, yc - 0.3, x + WIRE, yc + 0.3)
+            nets[f"{net}_{path}"]["risers"].append(x + WIRE / 2)
+
+            # Cut a hole in the bottom plate under each C1 wire, which saves about 6 fF of C1.
+            # The hole stops 1 um short of the plate's edge, because with a notch open to the
+            # edge Magic's full DRC crashed in about one run in three.
+            if net == "top1":
+                layout.erase("m3", x - HOLE_MARGIN, SHEET + 1.0, x + WIRE + HOLE_MARGIN, top + HOLE_MARGIN)
 
     # Band: one metal2 track per top-plate net between the switches and the array
     layout.comment("routing band")
@@ -426,7 +467,12 @@ def draw(assignment, rows):
         y = BAND + TRACK_PITCH * track
         xs = [net["switch"]] + net["risers"]
         layout.rect("m2", min(xs) - 0.3, y, max(xs) + 0.3, y + BUS_WIDTH)
-        layout.rect("m3", net["switch"] - 0.2, STACK, net["switch"] + 0.2, y + BUS_WIDTH)
+        riser = net["switch"]
+        layout.rect("m3", riser - 0.2, STACK, riser + 0.2, RISER_DOWN + 0.36)
+        layout.rect("m4", riser - 0.2, RISER_DOWN - 0.04, riser + 0.2, RISER_UP + 0.36)
+        layout.rect("m3", riser - 0.2, RISER_UP - 0.04, riser + 0.2, y + BUS_WIDTH)
+        for bottom in (RISER_DOWN, RISER_UP):
+            layout.rect("via3", riser - 0.16, bottom, riser + 0.16, bottom + 0.32)
         for x in xs:
             layout.rect("via2", x - 0.14, y + 0.06, x + 0.14, y + 0.34)
         for x in net["risers"]:
@@ -448,6 +494,13 @@ def draw(assignment, rows):
     for y in SHIELDS:
         layout.rect("via2", strap + 0.6, y + 0.01, strap + 0.88, y + 0.29)
 
+    # Switch risers cross the phb buses in metal4 over a metal3 vss plate, which shields
+    # the top plates from the phb edges. The plate covers only the switch pairs, to keep
+    # its load off the phb lines, and joins the strap along its top edge.
+    for left, right in spans:
+        layout.rect("m3", left, PHB_SHIELD[0], right, PHB_SHIELD[1])
+    layout.rect("m3", strap, PHB_SHIELD[1] - 0.3, spans[-1][1], PHB_SHIELD[1])
+
     # Ports, labelled on metal in the top cell
     layout.comment("ports")
     pins = [("vdd", "m1", start + 0.3, NTAP + 0.065, start + 1.0, NTAP + 0.355),
@@ -465,8 +518,8 @@ def draw(assignment, rows):
 
 
 def layout_script():
-    assignment, rows = column_assignment()
-    layout = draw(assignment, rows)
+    assignment, sides, rows = column_assignment()
+    layout = draw(assignment, sides, rows)
     head = f"""# Path array layout
 # generated by scripts/gen_path_array.py: C1 {unit_count(C1_UNITS)}, C2 {unit_count(C2_UNITS)} in each of {PATHS} paths
 # Run from the output folder: magic -dnull -noconsole -rcfile sky130A.magicrc ow_path_array.tcl
@@ -476,13 +529,19 @@ snap internal
 cellname create ow_path_array
 load ow_path_array -silent
 
+# Set the box with 'box values', which prints no report
 proc r {{layer x1 y1 x2 y2}} {{
-    box ${{x1}}um ${{y1}}um ${{x2}}um ${{y2}}um
+    box values ${{x1}}um ${{y1}}um ${{x2}}um ${{y2}}um
     paint $layer
 }}
 
+proc e {{layer x1 y1 x2 y2}} {{
+    box values ${{x1}}um ${{y1}}um ${{x2}}um ${{y2}}um
+    erase $layer
+}}
+
 proc pin {{name layer x1 y1 x2 y2 index}} {{
-    box ${{x1}}um ${{y1}}um ${{x2}}um ${{y2}}um
+    box values ${{x1}}um ${{y1}}um ${{x2}}um ${{y2}}um
     label $name c $layer
     port make $index
 }}
