@@ -32,8 +32,9 @@ signoff: all
 	signoff run signoff/ortus_wake.toml
 	signoff run signoff/ow_path_array.toml
 
+# One wake record at tt, without mismatch
 wake: all
-	signoff sim signoff/ortus_wake.toml wake --corner tt
+	signoff sim signoff/ortus_wake.toml wake --corner tt --samples 0
 
 # Block benches at the crossing corners, outside CI
 CROSSING_BENCHES = clockgen path dac comparator follower_pm

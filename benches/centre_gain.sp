@@ -1,4 +1,4 @@
-Centre gain at fc = 90 kHz and 10 kHz
+Centre gain and lower-side rejection at fc = 90 kHz and 10 kHz
 .include $ROOT/spice/ortus_wake.spice
 .include $ROOT/spice/ow_coil.spice
 .include $ROOT/spice/ow_bench.spice
@@ -16,11 +16,15 @@ cfire fire 0 5f
 .param t_tone = {t_reset}
 .param t_window = {t_tone + 40/fc}
 .param t_stop = {t_window + 8/fc}
+.csparam t_tone = {t_tone}
 .csparam t_window = {t_window}
 .csparam t_stop = {t_stop}
 
-* 20 mV at vin
-vcentre emf vmid sin(0 {0.020/q} {fc} {t_tone})
+* 20 mV at vin from each tone; the coil passes 0.75 fc at 1/|1 - 0.75^2 + j 0.75/q|.
+* No tone at 1.25 fc here: 2 fc - 0.75 fc and the mismatch image of 0.75 fc land on it.
+.param coil_low = {1/sqrt((1 - 0.5625)**2 + (0.75/q)**2)}
+vcentre emfc vmid sin(0 {0.020/q} {fc} {t_tone})
+vlow emf emfc sin(0 {0.020/coil_low} {0.75*fc} {t_tone})
 xcoil emf vin vmid ow_coil fc={fc} q={q}
 
 .save v(vin) v(vmid) v(xdut.vout)
@@ -61,6 +65,7 @@ echo "tclk $&tclk" >> plan90.txt
 echo "duty $&duty" >> plan90.txt
 echo "t_clock $&t_clock" >> plan90.txt
 echo "t_reset $&t_reset" >> plan90.txt
+echo "t_tone $&t_tone" >> plan90.txt
 echo "t_window $&t_window" >> plan90.txt
 echo "t_stop $&t_stop" >> plan90.txt
 
@@ -97,6 +102,7 @@ echo "tclk $&tclk" >> plan10.txt
 echo "duty $&duty" >> plan10.txt
 echo "t_clock $&t_clock" >> plan10.txt
 echo "t_reset $&t_reset" >> plan10.txt
+echo "t_tone $&t_tone" >> plan10.txt
 echo "t_window $&t_window" >> plan10.txt
 echo "t_stop $&t_stop" >> plan10.txt
 quit

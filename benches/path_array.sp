@@ -1,4 +1,4 @@
-Rejection of a tone at 1.25 fc by the path array alone, fc = 90 kHz
+Rejection at 1.25 fc and 0.75 fc by the path array alone, fc = 90 kHz
 .include $ROOT/spice/ow_coil.spice
 .include $ROOT/build/netlist/ow_follower.spice
 
@@ -21,6 +21,8 @@ cvout vout 0 20f
 .param t_window = {t_tone + 40/fc}
 .param t_stop = {t_window + 16/fc}
 .param high = {duty*tclk - 5n}
+.csparam t_phase = {t_phase}
+.csparam t_tone = {t_tone}
 .csparam t_window = {t_window}
 .csparam t_stop = {t_stop}
 
@@ -30,10 +32,13 @@ rvmidtop vdd vmid 100k
 rvmidbottom vmid 0 100k
 cvmid vmid 0 20p
 
-* 20 mV at vin from each tone; the coil passes 1.25 fc at 1/|1 - 1.25^2 + j 1.25/q|
-.param side = {1/sqrt((1 - 1.5625)**2 + (1.25/q)**2)}
+* 20 mV at vin from each tone; the coil passes the side tone at 1/|1 - r^2 + j r/q|.
+* One run at each side (r = 1.25, then 0.75): with tones at 0.75 fc, fc and 1.25 fc
+* together, 2 fc - 0.75 fc and the mismatch image of 0.75 fc land on 1.25 fc.
+.param side_ratio = 1.25
+.param side = {1/sqrt((1 - side_ratio**2)**2 + (side_ratio/q)**2)}
 vcentre emfc vmid sin(0 {0.020/q} {fc} {t_tone})
-vside emf emfc sin(0 {0.020/side} {1.25*fc} {t_tone})
+vside emf emfc sin(0 {0.020/side} {side_ratio*fc} {t_tone})
 xcoil emf vin vmid ow_coil fc={fc} q={q}
 
 * Hold every switch closed until t_reset, as the clock generator does in reset, so that
@@ -83,11 +88,32 @@ rphb7 driveb7 phb7 1k
 
 .control
 set num_threads=1
+
+* upper side
 run
+rusage traniter tranpoints
 wrdata wave.txt v(vin) v(vmid) v(vout)
 echo "fc $&fc" > plan.txt
+echo "tclk $&tclk" >> plan.txt
+echo "duty $&duty" >> plan.txt
+echo "t_clock $&t_phase" >> plan.txt
+echo "t_tone $&t_tone" >> plan.txt
 echo "t_window $&t_window" >> plan.txt
 echo "t_stop $&t_stop" >> plan.txt
+
+* lower side
+alterparam side_ratio = 0.75
+reset
+run
+rusage traniter tranpoints
+wrdata wave_low.txt v(vin) v(vmid) v(vout)
+echo "fc $&fc" > plan_low.txt
+echo "tclk $&tclk" >> plan_low.txt
+echo "duty $&duty" >> plan_low.txt
+echo "t_clock $&t_phase" >> plan_low.txt
+echo "t_tone $&t_tone" >> plan_low.txt
+echo "t_window $&t_window" >> plan_low.txt
+echo "t_stop $&t_stop" >> plan_low.txt
 quit
 .endc
 .end

@@ -15,6 +15,7 @@ cfire fire 0 5f
 .param t_tone = {t_reset}
 .param t_window = {t_tone + 40/fc}
 .param t_stop = {t_window + 8/fc}
+.csparam t_tone = {t_tone}
 .csparam t_window = {t_window}
 .csparam t_stop = {t_stop}
 
@@ -63,6 +64,7 @@ echo "tclk $&tclk" >> plan.txt
 echo "duty $&duty" >> plan.txt
 echo "t_clock $&t_clock" >> plan.txt
 echo "t_reset $&t_reset" >> plan.txt
+echo "t_tone $&t_tone" >> plan.txt
 echo "t_window $&t_window" >> plan.txt
 echo "t_stop $&t_stop" >> plan.txt
 quit

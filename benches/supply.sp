@@ -1,35 +1,34 @@
-Supply current after trim at fc = 90 kHz
+Supply current of the running receiver at fc = 90 kHz
 .include $ROOT/spice/ortus_wake.spice
 .include $ROOT/spice/ow_coil.spice
 .include $ROOT/spice/ow_bench.spice
 
-* receiver, its logic outputs into their next stage
-xdut vdd 0 vin vmid clk_in rst_n wake trim_done code0 code1 code2 code3 code4 ortus_wake
-cwake wake 0 5f
-cdone trim_done 0 5f
-ccode0 code0 0 5f
-ccode1 code1 0 5f
-ccode2 code2 0 5f
-ccode3 code3 0 5f
-ccode4 code4 0 5f
+* analog core with the threshold held at code 20 by kit tie cells
+* The trim logic runs in Icarus and draws nothing here, and the code does not
+* change the string's current, so the core alone carries the receiver's current.
+xdut vdd 0 vin vmid clk_in rst_n fire low low low high low high ow_core
+xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
+cfire fire 0 5f
 
-* timing in clock periods from the first edge at t_ramp: rst_n released mid-way
-* through a low phase, trim_done on the 392nd edge after it, then 8 whole periods
+* timing in clock periods from the first edge at t_ramp: rst_n held low until vmid
+* has settled through the precharged array, as in the wake bench, then one carrier
+* cycle of running before two carrier cycles of measurement
 .param fc = 90k q = 10
 .param t_ramp = 20u
-.param reset_periods = 14
+.param reset_periods = 80
 .param t_reset = {t_ramp + (reset_periods + (1 + duty)/2)*tclk}
-.param t_stop = {t_ramp + (reset_periods + 392 + 9.5)*tclk}
+.param t_measure = {t_ramp + (reset_periods + 9)*tclk}
+.param t_stop = {t_measure + 16.5*tclk}
 .csparam vdd = {vdd}
+.csparam t_measure = {t_measure}
 .csparam t_stop = {t_stop}
 
 * quiet coil, cold end at vmid
 vquiet emf vmid 0
 xcoil emf vin vmid ow_coil fc={fc} q={q}
 
-.save v(trim_done) i(vsupply)
-.save v(xdut.xcore.ph0) v(xdut.xcore.ph1) v(xdut.xcore.ph2) v(xdut.xcore.ph3)
-.save v(xdut.xcore.ph4) v(xdut.xcore.ph5) v(xdut.xcore.ph6) v(xdut.xcore.ph7)
+.save i(vsupply)
+.save v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(xdut.ph4) v(xdut.ph5) v(xdut.ph6) v(xdut.ph7)
 .tran {tclk/100} {t_stop} 0 {tmax}
 
 .control
@@ -37,17 +36,17 @@ set num_threads=1
 run
 rusage traniter tranpoints
 set tran = $curplot
-wrdata wave.txt i(vsupply) v(trim_done)
+wrdata wave.txt i(vsupply)
 
 * Write the phases at 10 points per clock period
-let ph0 = v(xdut.xcore.ph0)
-let ph1 = v(xdut.xcore.ph1)
-let ph2 = v(xdut.xcore.ph2)
-let ph3 = v(xdut.xcore.ph3)
-let ph4 = v(xdut.xcore.ph4)
-let ph5 = v(xdut.xcore.ph5)
-let ph6 = v(xdut.xcore.ph6)
-let ph7 = v(xdut.xcore.ph7)
+let ph0 = v(xdut.ph0)
+let ph1 = v(xdut.ph1)
+let ph2 = v(xdut.ph2)
+let ph3 = v(xdut.ph3)
+let ph4 = v(xdut.ph4)
+let ph5 = v(xdut.ph5)
+let ph6 = v(xdut.ph6)
+let ph7 = v(xdut.ph7)
 setplot new
 set polydegree = 1
 let phase_time = t_clock + tclk/10*vector(floor((t_stop - t_clock)*10/tclk) + 1)
@@ -68,6 +67,7 @@ echo "tclk $&tclk" >> plan.txt
 echo "duty $&duty" >> plan.txt
 echo "t_clock $&t_clock" >> plan.txt
 echo "t_reset $&t_reset" >> plan.txt
+echo "t_measure $&t_measure" >> plan.txt
 echo "t_stop $&t_stop" >> plan.txt
 quit
 .endc

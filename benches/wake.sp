@@ -28,13 +28,15 @@ ccode4 code4 0 5f
 
 * The tuned coil's vin lags its EMF by a quarter cycle at fc, where
 * 1/(1 - w^2 LC + jwRC) = -jQ, and each sine peaks a quarter cycle after its start.
-* So the 20 mV tone starts on a decision and peaks at vin on one, four decisions
-* later; the 50 mV tone starts and peaks midway between two.
+* The follower's output at the decisions lags vin by out_lag degrees of the carrier
+* (the read-bus sharing), so each tone starts that much earlier. The 20 mV tone
+* then peaks at vout on a decision and the 50 mV tone midway between two.
 .param coil_lag = {0.25/fc}
+.param out_lag = 4.5
 .param settle_periods = 9
 .param settle = {settle_periods}
 .param t_peak20 = {t_ramp + (done_period + settle + 4 + duty)*tclk}
-.param t_tone20 = {t_peak20 - 0.25/fc - coil_lag}
+.param t_tone20 = {t_peak20 - 0.25/fc - coil_lag - out_lag/(360*fc)}
 .param t_end20 = {t_tone20 + 40/fc}
 .param t_tone50 = {t_end20 + 0.5*tclk}
 .param t_stop = {t_tone50 + 48/fc + 0.5*tclk}

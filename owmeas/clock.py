@@ -11,6 +11,10 @@ RELEASE_RISE = 100e-9
 # Allow a thousandth of a period for times printed to a few digits.
 SLACK = 1e-3
 
+# Sample vout this long before each decision, while the read switch is still closed
+# and ahead of the strobe's kick.
+SAMPLE_LEAD = 2e-9
+
 
 class Clock:
     """Rising edges, phases and comparator decisions of clk_in from a bench plan."""
@@ -34,6 +38,10 @@ class Clock:
     def decision(self, n):
         """Falling edge of period n, where the comparator decides and the paths sample vin."""
         return self.edge(n) + self.duty * self.tclk
+
+    def sample(self, n):
+        """Just before the decision of period n, where vout and vth are read as the comparator sees them."""
+        return self.decision(n) - SAMPLE_LEAD
 
     def latched(self, n):
         """Mid-way through the decision of period n, which the latch holds for one period."""

@@ -19,14 +19,14 @@ WINDOW_PERIODS = 8
 # vmid must move less than this over a threshold window, in volts.
 VMID_SETTLED = 0.1e-3
 
-# The 50 mV row counts the cycles after the 40th.
+# A tone settles for 40 carrier cycles before a gain window opens and before the 50 mV row counts.
 SETTLE_CYCLES = 40
 COUNTED_CYCLES = 8
 
-# Tone windows at vin, in carrier cycles
+# Wake tone windows, in carrier cycles
 TONE_CYCLES = 8
 
-# Distance of each tone's vin peak from the nearest decision, and its tolerance, in degrees
+# Distance of each tone's peak at the decisions from the nearest one, and its tolerance, in degrees
 PEAK_20MV_DEG = 0.0
 PEAK_50MV_DEG = 22.5
 PEAK_TOLERANCE_DEG = 1.0
@@ -96,13 +96,14 @@ def trim_done_rise(t, done, level, after):
 
 
 def quiet_levels(wave, clock, first):
-    """vmid drift, vth - vmid and vout - vmid averaged over WINDOW_PERIODS whole clock periods."""
+    """vmid drift over WINDOW_PERIODS clock periods, and vth - vmid and vout - vmid at their decisions."""
     t = wave["time"]
     start, stop = clock.edge(first), clock.edge(first + WINDOW_PERIODS)
     head = tone.window_average(t, wave["vmid"], start, start + clock.tclk)
     tail = tone.window_average(t, wave["vmid"], stop - clock.tclk, stop)
-    threshold = tone.window_average(t, wave["vth"] - wave["vmid"], start, stop)
-    output = tone.window_average(t, wave["vout"] - wave["vmid"], start, stop)
+    times = clock.sample(np.arange(first, first + WINDOW_PERIODS))
+    threshold = np.mean(tone.sample_at(t, wave["vth"] - wave["vmid"], times))
+    output = np.mean(tone.sample_at(t, wave["vout"] - wave["vmid"], times))
     drift = abs(tail - head)
     if drift > VMID_SETTLED:
         raise MeasurementError(
@@ -121,15 +122,30 @@ def latched_decisions(t, wake, clock, periods, level, what):
     return tone.sample_at(t, wake, times) > level
 
 
-def peak_offset_deg(t, v, fc, clock, start, what):
-    """Distance of the tone's peak from the nearest decision, in degrees of the carrier."""
+def decision_rate(plan, clock):
+    """Decisions per second, eight a carrier cycle, checked against the plan's tclk."""
+    # Take the rate from fc, not from tclk as printed, whose rounding leaks vout's DC into the DFT.
+    rate = clocks.PHASES * plan["fc"]
+    if abs(rate * clock.tclk - 1) > 1e-5:
+        raise MeasurementError(
+            f"tclk = {clock.tclk:.6g} s is not an eighth of a cycle of fc = {plan['fc']:.6g} Hz")
+    return rate
+
+
+def wake_tone(wave, clock, rate, fc, start, what):
+    """Peaks at vin and at the decisions from start, and the distance in degrees of the latter from a decision."""
+    t, vmid = wave["time"], wave["vmid"]
     try:
-        phasor = tone.waveform_phasor(t, v, fc, start, TONE_CYCLES)
+        vin = tone.waveform_amplitude(t, wave["vin"] - vmid, fc, start, TONE_CYCLES)
+        periods = clock.decisions_between(start, start + TONE_CYCLES / fc)
+        samples = tone.sample_at(t, wave["vout"] - vmid, clock.sample(periods))
+        phasor = tone.dft_phasor(samples, rate, fc)
     except MeasurementError as error:
         raise MeasurementError(f"{what} window: {error}") from None
-    peak = start - np.angle(phasor) / (2 * np.pi * fc)
-    fraction = ((peak - clock.decision(0)) / clock.tclk) % 1.0
-    return abs(phasor), 360.0 / clocks.PHASES * min(fraction, 1.0 - fraction)
+
+    # Place each sample on its decision, not SAMPLE_LEAD before it
+    fraction = (-np.angle(phasor) / (2 * np.pi) * rate / fc) % 1.0
+    return vin, abs(phasor), 360.0 / clocks.PHASES * min(fraction, 1.0 - fraction)
 
 
 def wake(folder):
@@ -137,6 +153,7 @@ def wake(folder):
     if not check_phases(folder, {"": plan}):
         return
     clock = clocks.Clock(plan)
+    rate = decision_rate(plan, clock)
     fc, level = plan["fc"], 0.5 * plan["vdd"]
     t_reset, t_tone20, t_end20 = plan["t_reset"], plan["t_tone20"], plan["t_end20"]
     t_tone50, t_stop = plan["t_tone50"], plan["t_stop"]
@@ -181,23 +198,21 @@ def wake(folder):
         strong.append(int(np.sum(fired)))
     strong = np.array(strong)
 
-    # Measure each tone at vin over its last whole cycles
-    print("measuring tones at vin")
-    vin = wave["vin"] - wave["vmid"]
-    weak_amplitude, weak_phase = peak_offset_deg(t, vin, fc, clock, t_end20 - TONE_CYCLES / fc, "20 mV tone")
-    strong_amplitude, strong_phase = peak_offset_deg(
-        t, vin, fc, clock, t_tone50 + (cycles - TONE_CYCLES) / fc, "50 mV tone")
+    # Measure each tone over its last whole cycles, at vin and at the decisions
+    print("measuring tones at vin and at the decisions")
+    weak_vin, weak_out, weak_phase = wake_tone(wave, clock, rate, fc, t_end20 - TONE_CYCLES / fc, "20 mV tone")
+    strong_vin, strong_out, strong_phase = wake_tone(
+        wave, clock, rate, fc, t_tone50 + (cycles - TONE_CYCLES) / fc, "50 mV tone")
     for name, phase, target in (("20 mV", weak_phase, PEAK_20MV_DEG), ("50 mV", strong_phase, PEAK_50MV_DEG)):
         if abs(phase - target) > PEAK_TOLERANCE_DEG:
             raise MeasurementError(
-                f"the {name} tone peaks {phase:.2f} deg from the nearest decision at vin, "
+                f"the {name} tone peaks {phase:.2f} deg from the nearest decision at vout, "
                 f"not {target:g} deg; the tone is not at its worst phase")
 
     report("vth_before_trim_mv", 1e3 * before)
     report("vth_after_trim_mv", 1e3 * after)
-    # The trip point is the quiet follower output after trim, vout - vmid averaged over
-    # whole clock periods; it holds the path pedestal and the follower offset, not the
-    # comparator's own offset.
+    # The trip point is the quiet follower output after trim, vout - vmid at the decisions.
+    # It holds the path pedestal and the follower offset, not the comparator's own offset.
     report("trip_point_mv", 1e3 * trip)
     report("vth_before_trim_above_trip_mv", 1e3 * (before - trip))
     report("vth_after_trim_above_trip_mv", 1e3 * (after - trip))
@@ -206,8 +221,10 @@ def wake(folder):
     report("false_wakes", int(np.sum(quiet)))
     report("fires_20mv", int(np.sum(weak)))
     report("missed_cycles_50mv", int(np.sum(strong[SETTLE_CYCLES:] == 0)))
-    report("vin_20mv_peak_mv", 1e3 * weak_amplitude)
-    report("vin_50mv_peak_mv", 1e3 * strong_amplitude)
+    report("vin_20mv_peak_mv", 1e3 * weak_vin)
+    report("vin_50mv_peak_mv", 1e3 * strong_vin)
+    report("out_20mv_peak_mv", 1e3 * weak_out)
+    report("out_50mv_peak_mv", 1e3 * strong_out)
     report("tone_phase_20mv_deg", weak_phase)
     report("tone_phase_50mv_deg", strong_phase)
 
@@ -222,49 +239,78 @@ def window_cycles(plan, per):
     return whole
 
 
-def centre_and_side(folder, suffix):
-    wave = wrdata.read(pathlib.Path(folder) / f"wave{suffix}.txt", ["vin", "vmid", "vout"])
-    return wave["time"], wave["vout"], wave["vin"] - wave["vmid"]
-
-
-def filter_rejection(folder, plan):
+def two_tones(folder, plan, suffix, ratio):
+    """Gains at fc and at ratio * fc, vout at the window's decisions against vin, and vin's peaks."""
+    clock = clocks.Clock(plan)
+    rate = decision_rate(plan, clock)
     fc, start = plan["fc"], plan["t_window"]
+
+    # Check the window against the tone's start and the decisions
     cycles = window_cycles(plan, 4)
-    t, vout, vin = centre_and_side(folder, "")
-    print(f"measuring gains at fc and 1.25 fc over {cycles} cycles of fc")
-    centre = tone.gain(t, vout, vin, fc, start, cycles)
-    side = tone.gain(t, vout, vin, 1.25 * fc, start, 1.25 * cycles)
-    report("gain_fc_db", tone.db(centre))
-    report("gain_side_db", tone.db(side))
-    report("vin_fc_peak_mv", 1e3 * tone.waveform_amplitude(t, vin, fc, start, cycles))
-    report("vin_side_peak_mv", 1e3 * tone.waveform_amplitude(t, vin, 1.25 * fc, start, 1.25 * cycles))
-    report("rejection_db", tone.db(centre / side))
+    settled = (start - plan["t_tone"]) * fc
+    if settled < SETTLE_CYCLES - clocks.SLACK:
+        raise MeasurementError(
+            f"the gain window opens {settled:.3f} cycles of fc after the tone starts; "
+            f"the tone needs {SETTLE_CYCLES} to settle")
+    periods = clock.decisions_between(start, plan["t_stop"])
+    if periods.size != clocks.PHASES * cycles:
+        raise MeasurementError(
+            f"t_window to t_stop holds {periods.size} decisions, not {clocks.PHASES * cycles}")
+
+    wave = wrdata.read(pathlib.Path(folder) / f"wave{suffix}.txt", ["vin", "vmid", "vout"])
+    t, vin = wave["time"], wave["vin"] - wave["vmid"]
+    gains, peaks = [], []
+    for freq, span in ((fc, cycles), (ratio * fc, ratio * cycles)):
+        gains.append(tone.gain(t, wave["vout"], vin, freq, start, span, clock.sample(periods), rate))
+        peaks.append(tone.waveform_amplitude(t, vin, freq, start, span))
+    return gains, peaks
 
 
 def rejection(folder):
     plan = read_plan(folder)
-    if check_phases(folder, {"": plan}):
-        filter_rejection(folder, plan)
+    if not check_phases(folder, {"": plan}):
+        return
+    print("measuring gains at fc and 1.25 fc at the decisions")
+    (centre, side), (vin_centre, vin_side) = two_tones(folder, plan, "", 1.25)
+    report("gain_fc_db", tone.db(centre))
+    report("gain_side_db", tone.db(side))
+    report("vin_fc_peak_mv", 1e3 * vin_centre)
+    report("vin_side_peak_mv", 1e3 * vin_side)
+    report("rejection_db", tone.db(centre / side))
 
 
 def path_array(folder):
-    filter_rejection(folder, read_plan(folder))
+    plan, plan_low = read_plan(folder), read_plan(folder, "plan_low.txt")
+    print("measuring gains at fc and 1.25 fc at the decisions")
+    (centre, side), (vin_centre, vin_side) = two_tones(folder, plan, "", 1.25)
+    print("measuring gains at fc and 0.75 fc at the decisions")
+    (centre_low, low), _ = two_tones(folder, plan_low, "_low", 0.75)
+    upper, lower = tone.db(centre / side), tone.db(centre_low / low)
+    report("gain_fc_db", tone.db(centre))
+    report("gain_side_db", tone.db(side))
+    report("vin_fc_peak_mv", 1e3 * vin_centre)
+    report("vin_side_peak_mv", 1e3 * vin_side)
+    report("rejection_db", upper)
+    report("gain_low_db", tone.db(low))
+    report("rejection_low_db", lower)
+    report("side_difference_db", upper - lower)
 
 
 def centre_gain(folder):
     plans = {suffix: read_plan(folder, f"plan{suffix}.txt") for suffix in ("90", "10")}
     if not check_phases(folder, plans):
         return
-    gains = {}
+    gains, peaks = {}, {}
     for suffix, plan in plans.items():
-        cycles = window_cycles(plan, 1)
-        t, vout, vin = centre_and_side(folder, suffix)
-        print(f"measuring centre gain at {suffix} kHz")
-        gains[suffix] = tone.gain(t, vout, vin, plan["fc"], plan["t_window"], cycles)
-        report(f"gain_{suffix}k_db", tone.db(gains[suffix]))
-        report(f"vin_{suffix}k_peak_mv",
-               1e3 * tone.waveform_amplitude(t, vin, plan["fc"], plan["t_window"], cycles))
-    report("gain_spread_db", abs(tone.db(gains["90"] / gains["10"])))
+        print(f"measuring gains at fc and 0.75 fc at {suffix} kHz at the decisions")
+        gains[suffix], peaks[suffix] = two_tones(folder, plan, suffix, 0.75)
+    rejections = {suffix: tone.db(centre / low) for suffix, (centre, low) in gains.items()}
+    for suffix, (centre, _) in gains.items():
+        report(f"gain_{suffix}k_db", tone.db(centre))
+        report(f"vin_{suffix}k_peak_mv", 1e3 * peaks[suffix][0])
+        report(f"rejection_low_{suffix}k_db", rejections[suffix])
+    report("gain_spread_db", abs(tone.db(gains["90"][0] / gains["10"][0])))
+    report("rejection_low_db", min(rejections.values()))
 
 
 def supply(folder):
@@ -272,17 +318,18 @@ def supply(folder):
     if not check_phases(folder, {"": plan}):
         return
     clock = clocks.Clock(plan)
-    wave = wrdata.read(pathlib.Path(folder) / "wave.txt", ["current", "trim_done"])
+    wave = wrdata.read(pathlib.Path(folder) / "wave.txt", ["current"])
     t = wave["time"]
 
-    # Average over whole clock periods from the first edge after trim_done
+    # Average over whole clock periods from t_measure
     print("measuring supply current")
-    done = trim_done_rise(t, wave["trim_done"], 0.5 * plan["vdd"], plan["t_reset"])
-    first = clock.first_edge(done)
+    if not plan["t_reset"] < plan["t_measure"] < plan["t_stop"]:
+        raise MeasurementError("the plan's times are out of order")
+    first = clock.first_edge(plan["t_measure"])
     last = clock.last_edge(min(plan["t_stop"], t[-1]))
     if last - first < WINDOW_PERIODS:
         raise MeasurementError(
-            f"only {max(last - first, 0)} whole clock periods follow trim_done; "
+            f"only {max(last - first, 0)} whole clock periods follow t_measure; "
             f"the current needs {WINDOW_PERIODS}")
     current = -tone.window_average(t, wave["current"], clock.edge(first), clock.edge(last))
     if not current > 0:

@@ -59,9 +59,9 @@ def waveform_phasor(t, v, freq, t_start, cycles, points_per_cycle=512):
     return dft_phasor(np.interp(grid, t, v), points_per_cycle * freq, freq)
 
 
-def gain(t, vout, vin, freq, t_start, cycles):
-    """Output over input component at one frequency."""
-    out = waveform_amplitude(t, vout, freq, t_start, cycles)
+def gain(t, vout, vin, freq, t_start, cycles, times, sample_rate):
+    """vout sampled at uniform times over the vin component from t_start, at one frequency."""
+    out = dft_amplitude(sample_at(t, vout, times), sample_rate, freq)
     inp = waveform_amplitude(t, vin, freq, t_start, cycles)
     if inp <= 0:
         raise MeasurementError(f"no input at {freq:g} Hz")

@@ -11,6 +11,22 @@ VDD = 1.8
 LATCH_DELAY = 30e-9
 EDGE = 5e-9
 
+# Path recursion
+K1, K2 = 1 / 8, 7 / 8
+
+# Tones build up at vin like a tuned coil's, with this time constant in carrier cycles
+TONE_TAU = 3.0
+
+# While the read switch is open, vout follows a share of vin and carries the strobe's kick.
+COUPLING = 0.12
+OUT_KICK = -0.0045
+
+# The comparator kicks vth between decisions.
+VTH_KICK = 0.0008
+
+# Points of the wake record per clock period, with the decision on one of them
+WAKE_POINTS = 40
+
 
 def edge(n, tclk=TCLK):
     return T_CLOCK + n * tclk
@@ -60,6 +76,19 @@ def write_phases(folder, stop, reset_period, tclk=TCLK, suffix="", start_phase=3
                   phases(t, reset_period + 1, int((stop - T_CLOCK) / tclk), tclk, start_phase, **(faults or {})))
 
 
+def envelope(t, start, fc):
+    """Build-up of a tone from start."""
+    return np.where(t >= start, -np.expm1(-np.maximum(t - start, 0.0) * fc / TONE_TAU), 0.0)
+
+
+def eight_paths(samples, k2=K2):
+    """Follower output at each decision: C2 of the path read, last shared with the sample eight decisions before."""
+    state = np.zeros(samples.size)
+    for n, sample in enumerate(samples):
+        state[n] = (1 - k2) * sample + k2 * (state[n - 8] if n >= 8 else 0.0)
+    return np.concatenate((np.zeros(8), state[:-8]))
+
+
 def latched(t, fired):
     """Comparator output that takes decision n a latch delay after its falling edge and holds it."""
     index = np.floor((t - decision(0) - LATCH_DELAY) / TCLK).astype(int)
@@ -74,7 +103,7 @@ class Wake:
 
     reset_periods = 10
     trim_periods = 30
-    cycles20 = 12
+    cycles20 = 40
 
     def __init__(self, cycles50=48):
         self.cycles50 = cycles50
@@ -95,8 +124,10 @@ class Wake:
         self.vmid_tau = 0.2e-6
         self.phase20_deg = 0.0
         self.phase50_deg = 22.5
+        self.lag_deg = 4.0
         self.amplitude20 = 0.020
         self.amplitude50 = 0.050
+        self.gain = 0.95
         self.phase_faults = None
         total = int(np.ceil((self.t_stop - T_CLOCK) / TCLK)) + 2
         self.fired = np.zeros(total, dtype=bool)
@@ -129,34 +160,45 @@ class Wake:
             "missed_cycles_50mv": 3,
             "vin_20mv_peak_mv": 1e3 * self.amplitude20,
             "vin_50mv_peak_mv": 1e3 * self.amplitude50,
+            "out_20mv_peak_mv": 1e3 * self.gain * self.amplitude20,
+            "out_50mv_peak_mv": 1e3 * self.gain * self.amplitude50,
             "tone_phase_20mv_deg": abs(self.phase20_deg),
             "tone_phase_50mv_deg": 22.5 - abs(self.phase50_deg - 22.5),
         }
 
     def write(self, folder, record_end=None):
         record_end = self.t_stop if record_end is None else record_end
-        t = T_CLOCK + TCLK / 40 * np.arange(int(np.floor((record_end - T_CLOCK) * 40 / TCLK)) + 1)
-        period = np.floor((t - T_CLOCK) / TCLK)
+        index = np.arange(int(np.floor((record_end - T_CLOCK) * WAKE_POINTS / TCLK)) + 1)
+        t = T_CLOCK + TCLK / WAKE_POINTS * index
+        period = index // WAKE_POINTS
+        read = index % WAKE_POINTS <= round(DUTY * WAKE_POINTS)
 
         # vmid settling from the ramp
         vmid = 0.9 - 0.05 * np.exp(-(t - T_CLOCK) / self.vmid_tau)
 
-        # Threshold with a clock ripple that averages out over whole periods
-        ripple = 0.002 * np.sin(2 * np.pi * (t - T_CLOCK) / TCLK)
+        # Add the comparator's kick to the threshold between decisions
         level = np.where(t < self.t_reset, self.vth_before, np.where(t < self.t_done, self.vth_trim, self.vth_after))
-        vth = vmid + level + ripple
+        vth = vmid + level + np.where(read, 0.0, VTH_KICK)
 
-        # Follower output: the trip point and one offset per path that sums to zero
-        paths = 0.0005 * np.array([1, -1, 2, -2, 1, -1, 3, -3])
-        vout = vmid + np.where(t > self.t_reset, self.trip + paths[period.astype(int) % 8], 0.0)
-
-        # Tones at vin, each peak placed against the decisions
+        # Place the tones at vin, and at the decisions against them and lagging vin
         vin = vmid.copy()
+        held = np.zeros(t.size)
+        decisions = decision(period)
         for start, stop, amplitude, phase in ((self.t_tone20, self.t_end20, self.amplitude20, self.phase20_deg),
                                               (self.t_tone50, np.inf, self.amplitude50, self.phase50_deg)):
-            on = (t >= start) & (t < stop)
             peak = decision(0) + phase / 45.0 * TCLK
-            vin[on] += amplitude * np.cos(2 * np.pi * FC * (t[on] - peak))
+            on = (t >= start) & (t < stop)
+            vin[on] += amplitude * envelope(t[on], start, FC) * np.cos(
+                2 * np.pi * FC * (t[on] - peak + self.lag_deg / 45.0 * TCLK))
+            on = (decisions >= start) & (decisions < stop)
+            held[on] += self.gain * amplitude * envelope(decisions[on], start, FC) * np.cos(
+                2 * np.pi * FC * (decisions[on] - peak))
+
+        # Hold the trip point, one offset per path with nothing at fc, and the tone while a path is read.
+        # Follow a share of vin and take the kick while the read switch is open.
+        paths = 0.0005 * np.array([1, -1, 2, -2, 1, -1, 2, -2])
+        held += np.where(decisions > self.t_reset, self.trip + paths[period % 8], 0.0)
+        vout = vmid + held + np.where(read, 0.0, OUT_KICK + COUPLING * (vin - vmid))
 
         done = np.where(t >= self.t_done, VDD, 0.0)
         write_columns(folder / "wave.txt", t, [vin, vmid, latched(t, self.fired), vth, vout, done])
@@ -167,46 +209,87 @@ class Wake:
         return folder
 
 
-def filter_record(folder, fc, gains, suffix="", side=True, phase_faults=None, cycles=8):
-    """Core bench record: tones at fc and 1.25 fc through known gains, and its phases."""
+class FilterRun:
+    """A rejection, centre-gain or array record: tones that build up at vin from t_tone, and vout
+    from the eight-path recursion at the decisions.
+
+    tones maps each frequency, as a ratio to fc, to its amplitude at vin, and scale is the follower's gain.
+    """
+
     reset_periods = 7
-    tclk = 1 / (8 * fc)
-    t_reset = edge(reset_periods + 0.7, tclk)
-    t_window = t_reset + 40 / fc
-    t_stop = t_window + cycles / fc
-    rng = np.random.default_rng(3)
-    t = np.sort(rng.uniform(T_CLOCK, t_stop, 60000))
-    t[0], t[-1] = 0.0, t_stop
-    vmid = 0.9
-    vin = 0.020 * np.cos(2 * np.pi * fc * t + 0.4)
-    vout = gains[0] * 0.020 * np.cos(2 * np.pi * fc * t + 0.1)
-    if side:
-        vin += 0.020 * np.sin(2 * np.pi * 1.25 * fc * t)
-        vout += gains[1] * 0.020 * np.sin(2 * np.pi * 1.25 * fc * t - 1.0)
-    write_columns(folder / f"wave{suffix}.txt", t, [vmid + vin, np.full(t.size, vmid), vmid + 0.003 + vout])
-    write_plan(folder / f"plan{suffix}.txt", {
-        "fc": fc, "tclk": tclk, "duty": DUTY, "t_clock": T_CLOCK, "t_reset": t_reset,
-        "t_window": t_window, "t_stop": t_stop})
-    write_phases(folder, t_stop, reset_periods, tclk, suffix, faults=phase_faults)
-    return folder
+
+    def __init__(self, fc, tones, k2=K2, scale=1.0, settle=40.0, cycles=8):
+        self.fc, self.tones, self.scale = fc, tones, scale
+        self.tclk = 1 / (8 * fc)
+        self.t_reset = edge(self.reset_periods + 0.7, self.tclk)
+        self.t_tone = self.t_reset
+        self.t_window = self.t_tone + settle / fc
+        self.t_stop = self.t_window + cycles / fc
+        self.periods = np.arange(int(np.ceil((self.t_stop - T_CLOCK) / self.tclk)) + 1)
+        self.outputs = scale * eight_paths(self.vin(decision(self.periods, self.tclk)), k2)
+
+    def vin(self, t):
+        """Tones at vin, against vmid."""
+        total = np.zeros(np.size(t))
+        for ratio, amplitude in self.tones.items():
+            total += amplitude * np.cos(2 * np.pi * ratio * self.fc * (t - self.t_tone) + ratio)
+        return total * envelope(t, self.t_tone, self.fc)
+
+    def gains(self):
+        """Gain at each tone from the recursion's own samples over the window's decisions."""
+        times = decision(self.periods, self.tclk)
+        window = self.outputs[(times >= self.t_window) & (times < self.t_stop)]
+        steps = np.arange(window.size)
+        return {ratio: abs(2 * np.mean(window * np.exp(-2j * np.pi * ratio * steps / 8))) / amplitude
+                for ratio, amplitude in self.tones.items()}
+
+    def write(self, folder, suffix="", phases=True, phase_faults=None):
+        """Wave and plan files, and the phase record unless phases is False (the array alone)."""
+        tclk = self.tclk
+
+        # Take random points, and every edge and decision with a point 1 ns after it
+        rng = np.random.default_rng(3)
+        marks = np.add.outer(edge(self.periods, tclk), [0.0, 1e-9, DUTY * tclk, DUTY * tclk + 1e-9]).ravel()
+        t = np.unique(np.concatenate((
+            [0.0, self.t_stop], rng.uniform(T_CLOCK, self.t_stop, 100 * self.periods.size),
+            marks[marks < self.t_stop])))
+
+        # Hold the path read until the decision, then follow vin and the kick
+        period = np.floor((t - T_CLOCK) / tclk + 1e-9).astype(int)
+        read = t - edge(period, tclk) <= DUTY * tclk + 1e-12
+        held = np.where(period >= 0, self.outputs[np.clip(period, 0, None)], 0.0)
+        sampled = self.vin(decision(np.clip(period, 0, None), tclk))
+        vin = self.vin(t)
+        vout = held + np.where(read, 0.0, OUT_KICK + self.scale * COUPLING * (vin - sampled))
+
+        vmid = 0.9
+        write_columns(folder / f"wave{suffix}.txt", t, [vmid + vin, np.full(t.size, vmid), vmid + 0.003 + vout])
+        plan = {"fc": self.fc, "tclk": tclk, "duty": DUTY, "t_clock": T_CLOCK, "t_reset": self.t_reset,
+                "t_tone": self.t_tone, "t_window": self.t_window, "t_stop": self.t_stop}
+        if phases:
+            write_phases(folder, self.t_stop, self.reset_periods, tclk, suffix, faults=phase_faults)
+        else:
+            del plan["t_reset"]
+        write_plan(folder / f"plan{suffix}.txt", plan)
+        return folder
 
 
-def supply_record(folder, idle_ua=13.1, spike_ua=2.0, trim_ua=40.0, done_period=30, periods_after=9.5,
+def supply_record(folder, idle_ua=13.1, spike_ua=2.0, start_ua=40.0, measure_period=30, periods_after=16.5,
                   reset_periods=10):
-    """Supply bench record: a steady draw and a clock ripple, with more current during the trim."""
+    """Supply bench record: a steady draw and a clock ripple, with another draw before t_measure."""
     t_reset = edge(reset_periods + 0.7)
-    t_done = edge(done_period) + 10e-9
-    t_stop = edge(done_period + periods_after)
+    t_measure = edge(measure_period) + 10e-9
+    t_stop = edge(measure_period + periods_after)
     t = np.linspace(T_CLOCK, t_stop, int((t_stop - T_CLOCK) / TCLK) * 200 + 1)
 
     # A clock ripple that averages to spike_ua over whole periods only
     spike = spike_ua * (1 + 3 * np.cos(2 * np.pi * (t - T_CLOCK) / TCLK))
-    draw = np.where(t < t_done, trim_ua, idle_ua) + spike
-    done = np.where(t >= t_done, VDD, 0.0)
-    write_columns(folder / "wave.txt", t, [-1e-6 * draw, done])
+    draw = np.where(t < t_measure, start_ua, idle_ua) + spike
+    write_columns(folder / "wave.txt", t, [-1e-6 * draw])
     write_phases(folder, t_stop, reset_periods)
     write_plan(folder / "plan.txt", {
-        "fc": FC, "vdd": VDD, "tclk": TCLK, "duty": DUTY, "t_clock": T_CLOCK, "t_reset": t_reset, "t_stop": t_stop})
+        "fc": FC, "vdd": VDD, "tclk": TCLK, "duty": DUTY, "t_clock": T_CLOCK, "t_reset": t_reset,
+        "t_measure": t_measure, "t_stop": t_stop})
     return folder
 
 

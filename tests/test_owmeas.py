@@ -54,12 +54,23 @@ def test_two_unequal_tones_either_order(first, second):
 
 
 def test_gain_is_a_ratio_with_direction():
-    print("gain of a doubled output")
+    print("gain of a doubled output, sampled eight times a cycle")
     t = np.linspace(0, 100e-6, 5001)
     vin = 0.9 + 0.01 * np.sin(2 * np.pi * FC * t)
     vout = 0.9 + 0.02 * np.sin(2 * np.pi * FC * t + 1.0)
-    assert tone.gain(t, vout, vin, FC, 0, 8) == pytest.approx(2.0, rel=1e-3)
-    assert tone.gain(t, vin, vout, FC, 0, 8) == pytest.approx(0.5, rel=1e-3)
+    times = 5e-6 + np.arange(64) / (8 * FC)
+    assert tone.gain(t, vout, vin, FC, 0, 8, times, 8 * FC) == pytest.approx(2.0, rel=1e-3)
+    assert tone.gain(t, vin, vout, FC, 0, 8, times, 8 * FC) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_gain_refuses_samples_over_part_of_a_cycle():
+    print("output sampled over 7.5 cycles")
+    t = np.linspace(0, 100e-6, 5001)
+    v = 0.9 + 0.01 * np.sin(2 * np.pi * FC * t)
+    with pytest.raises(tone.MeasurementError, match="whole number"):
+        tone.gain(t, v, v, FC, 0, 8, 5e-6 + np.arange(60) / (8 * FC), 8 * FC)
+    with pytest.raises(tone.MeasurementError, match="truncated"):
+        tone.gain(t, v, v, FC, 0, 8, 50e-6 + np.arange(64) / (8 * FC), 8 * FC)
 
 
 @pytest.mark.parametrize("short_by", [1e-12, 5e-10, 5e-9])

@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 import benchcases as cases
-from owmeas import clock, post
+from owmeas import clock, post, tone, wrdata
 
 
 def run_post(capsys, bench, folder):
@@ -24,8 +24,8 @@ def check(figures, answers, tolerance):
         assert figures[name] == pytest.approx(value, abs=tolerance.get(name, 1e-3)), name
 
 
-WAKE_TOLERANCE = {"vin_20mv_peak_mv": 0.01, "vin_50mv_peak_mv": 0.01,
-                  "tone_phase_20mv_deg": 0.02, "tone_phase_50mv_deg": 0.02}
+WAKE_TOLERANCE = {"vin_20mv_peak_mv": 0.01, "vin_50mv_peak_mv": 0.01, "out_20mv_peak_mv": 0.01,
+                  "out_50mv_peak_mv": 0.01, "tone_phase_20mv_deg": 0.02, "tone_phase_50mv_deg": 0.02}
 
 
 def test_wake_known_answers(tmp_path, capsys):
@@ -36,6 +36,40 @@ def test_wake_known_answers(tmp_path, capsys):
     check(figures, case.answers(), WAKE_TOLERANCE)
     assert figures["vmid_drift_before_mv"] < 1e-3
     assert list(figures)[0] == "phase_errors"
+
+
+def test_wake_record_differs_between_decisions(tmp_path):
+    print("synthetic wake record: levels over whole periods against the decision samples")
+    case = cases.Wake()
+    wave = wrdata.read(case.write(tmp_path) / "wave.txt", ["vin", "vmid", "wake", "vth", "vout", "trim_done"])
+    start = cases.edge(case.done_period + 1)
+    stop = start + 8 * cases.TCLK
+    trip = tone.window_average(wave["time"], wave["vout"] - wave["vmid"], start, stop)
+    threshold = tone.window_average(wave["time"], wave["vth"] - wave["vmid"], start, stop)
+    assert abs(trip - case.trip) > 2e-3
+    assert abs(threshold - case.vth_after) > 0.4e-3
+
+
+@pytest.mark.parametrize("phase20, phase50, lag, which", [
+    (4.0, 22.5, 4.0, "20 mV"),       # vin on a decision, vout 4 deg later
+    (-4.0, 22.5, -4.0, "20 mV"),
+    (0.0, 26.5, 4.0, "50 mV"),       # vin midway, vout 4 deg later
+    (0.0, 18.5, -4.0, "50 mV"),
+    (0.0, 22.5, 4.0, None),          # vout at both targets, vin 4 deg earlier
+    (0.0, 22.5, -4.0, None),
+])
+def test_wake_tone_placed_at_vout(tmp_path, capsys, phase20, phase50, lag, which):
+    print(f"vout peaks at {phase20} and {phase50} deg, {lag} deg behind vin")
+    case = cases.Wake()
+    case.phase20_deg, case.phase50_deg, case.lag_deg = phase20, phase50, lag
+    figures, code, error = run_post(capsys, "wake", case.write(tmp_path))
+    if which:
+        assert code == 1
+        assert f"the {which} tone peaks" in error and "at vout" in error
+    else:
+        assert code == 0
+        assert figures["tone_phase_20mv_deg"] == pytest.approx(0.0, abs=0.02)
+        assert figures["tone_phase_50mv_deg"] == pytest.approx(22.5, abs=0.02)
 
 
 @pytest.mark.parametrize("missed, expected", [([39], 0), ([40], 1), ([47], 1), ([40, 41, 46], 3),
@@ -247,64 +281,221 @@ def test_phase_check_refuses_a_short_record():
 
 
 def test_decision_instants():
-    print("decisions on the falling edges, read mid-way through the latch")
+    print("decisions on the falling edges, sampled 2 ns before, read mid-way through the latch")
     timing = clock.Clock(PLAN)
     assert timing.decision(10) == pytest.approx(cases.T_CLOCK + 10.4 * cases.TCLK, abs=1e-12)
     assert timing.latched(10) == pytest.approx(cases.T_CLOCK + 10.9 * cases.TCLK, abs=1e-12)
+    assert timing.sample(10) == pytest.approx(cases.T_CLOCK + 10.4 * cases.TCLK - 2e-9, abs=1e-12)
     start, stop = timing.decision(10), timing.decision(18)
     assert list(timing.decisions_between(start, stop)) == list(range(10, 18))
     assert list(timing.decisions_between(start + 1e-12, stop - 1e-12)) == list(range(10, 18))
 
 
-@pytest.mark.parametrize("centre, side", [(0.95, 0.09), (0.09, 0.95)])
-def test_rejection_known_answer(tmp_path, capsys, centre, side):
-    print(f"rejection with gains {centre} and {side}")
-    cases.filter_record(tmp_path, cases.FC, (centre, side))
-    figures, code, _ = run_post(capsys, "rejection", tmp_path)
+def db(ratio):
+    return 20 * np.log10(ratio)
+
+
+GAIN_TOLERANCE = 2e-3
+REJECTION_FIGURES = ["phase_errors", "gain_fc_db", "gain_side_db", "vin_fc_peak_mv", "vin_side_peak_mv",
+                     "rejection_db"]
+
+
+@pytest.mark.parametrize("centre, side, scale", [(0.020, 0.014, 0.95), (0.014, 0.020, 1.0)])
+def test_rejection_known_answer(tmp_path, capsys, centre, side, scale):
+    print(f"rejection with {centre} V at fc and {side} V at 1.25 fc, follower gain {scale}")
+    run = cases.FilterRun(cases.FC, {1.0: centre, 1.25: side}, scale=scale)
+    gains = run.gains()
+    figures, code, _ = run_post(capsys, "rejection", run.write(tmp_path))
     assert code == 0
-    assert figures["phase_errors"] == 0
-    assert figures["rejection_db"] == pytest.approx(20 * np.log10(centre / side), abs=1e-3)
-    assert figures["gain_fc_db"] == pytest.approx(20 * np.log10(centre), abs=1e-3)
-    assert figures["vin_fc_peak_mv"] == pytest.approx(20.0, abs=1e-2)
+    assert list(figures) == REJECTION_FIGURES
+    check(figures, {"phase_errors": 0, "gain_fc_db": db(gains[1.0]), "gain_side_db": db(gains[1.25]),
+                    "vin_fc_peak_mv": 1e3 * centre, "vin_side_peak_mv": 1e3 * side,
+                    "rejection_db": db(gains[1.0] / gains[1.25])},
+          {"gain_fc_db": GAIN_TOLERANCE, "gain_side_db": GAIN_TOLERANCE, "rejection_db": GAIN_TOLERANCE,
+           "vin_fc_peak_mv": 0.01, "vin_side_peak_mv": 0.01})
+
+
+def test_rejection_follows_the_difference_equation(tmp_path, capsys):
+    print("rejection against the path recursion's closed form")
+    run = cases.FilterRun(cases.FC, {1.0: 0.020, 1.25: 0.014})
+    figures, code, _ = run_post(capsys, "rejection", run.write(tmp_path))
+    assert code == 0
+    side = tone.filter_gain(cases.K1, cases.K2, 1.25 * cases.FC, cases.FC)
+    assert figures["gain_fc_db"] == pytest.approx(0.0, abs=0.1)
+    assert figures["gain_side_db"] == pytest.approx(db(side), abs=0.1)
+    assert figures["rejection_db"] == pytest.approx(-db(side), abs=0.1)
+
+
+def test_filter_record_differs_between_decisions(tmp_path):
+    print("synthetic record: the whole vout waveform against its decision samples")
+    run = cases.FilterRun(cases.FC, {1.0: 0.020, 1.25: 0.014})
+    wave = wrdata.read(run.write(tmp_path) / "wave.txt", ["vin", "vmid", "vout"])
+    gains = run.gains()
+    for ratio, amplitude in run.tones.items():
+        whole = tone.waveform_amplitude(wave["time"], wave["vout"], ratio * cases.FC, run.t_window, 8 * ratio)
+        assert abs(db(whole / amplitude) - db(gains[ratio])) > 0.1
 
 
 def test_rejection_window_from_the_plan(tmp_path, capsys):
     print("rejection over a 16-cycle window")
-    cases.filter_record(tmp_path, cases.FC, (0.95, 0.09), cycles=16)
-    figures, code, _ = run_post(capsys, "rejection", tmp_path)
+    run = cases.FilterRun(cases.FC, {1.0: 0.020, 1.25: 0.014}, cycles=16)
+    gains = run.gains()
+    figures, code, _ = run_post(capsys, "rejection", run.write(tmp_path))
     assert code == 0
-    assert figures["rejection_db"] == pytest.approx(20 * np.log10(0.95 / 0.09), abs=1e-3)
+    assert figures["rejection_db"] == pytest.approx(db(gains[1.0] / gains[1.25]), abs=GAIN_TOLERANCE)
 
 
 def test_rejection_prints_only_phase_errors(tmp_path, capsys):
     print("rejection record with a skipped phase")
-    cases.filter_record(tmp_path, cases.FC, (0.95, 0.09), phase_faults={"jumps": {100: 2}})
-    figures, code, _ = run_post(capsys, "rejection", tmp_path)
+    run = cases.FilterRun(cases.FC, {1.0: 0.020, 1.25: 0.014})
+    figures, code, _ = run_post(capsys, "rejection", run.write(tmp_path, phase_faults={"jumps": {100: 2}}))
     assert code == 0
     assert figures == {"phase_errors": 1}
 
 
-def test_path_array_without_phases(tmp_path, capsys):
-    print("path array record, phases from sources")
-    cases.filter_record(tmp_path, cases.FC, (0.95, 0.09), phase_faults={"jumps": {100: 2}})
-    (tmp_path / "phases.txt").unlink()
+def gain_records(folder, bench, settle=40.0, cycles=8):
+    """Every record of a gain bench, with the window settle cycles after the tone."""
+    if bench == "rejection":
+        cases.FilterRun(cases.FC, {1.0: 0.020, 1.25: 0.014}, settle=settle, cycles=cycles).write(folder)
+    elif bench == "centre_gain":
+        for centre, suffix in ((90e3, "90"), (10e3, "10")):
+            cases.FilterRun(centre, {1.0: 0.020, 0.75: 0.016}, settle=settle, cycles=cycles).write(folder, suffix)
+    else:
+        cases.FilterRun(cases.FC, {1.0: 0.020, 1.25: 0.014}, settle=settle, cycles=2 * cycles).write(
+            folder, phases=False)
+        cases.FilterRun(cases.FC, {1.0: 0.020, 0.75: 0.016}, settle=settle, cycles=2 * cycles).write(
+            folder, "_low", phases=False)
+    return folder
+
+
+@pytest.mark.parametrize("bench", ["rejection", "centre_gain", "path_array"])
+@pytest.mark.parametrize("settle", [39.9, 20.0, 0.0])
+def test_gain_window_opens_40_cycles_after_the_tone(tmp_path, capsys, bench, settle):
+    print(f"{bench} window {settle} cycles after the tone starts")
+    figures, code, error = run_post(capsys, bench, gain_records(tmp_path, bench, settle))
+    assert code == 1
+    assert "the tone needs 40 to settle" in error
+    assert set(figures) <= {"phase_errors"}
+
+
+@pytest.mark.parametrize("bench", ["rejection", "centre_gain", "path_array"])
+def test_gain_window_allows_printed_digits(tmp_path, capsys, bench):
+    print(f"{bench} window a ten-thousandth of a cycle short of 40 cycles")
+    figures, code, _ = run_post(capsys, bench, gain_records(tmp_path, bench, 39.9999))
+    assert code == 0
+    assert figures["gain_fc_db" if bench != "centre_gain" else "gain_90k_db"] == pytest.approx(0.0, abs=0.1)
+
+
+@pytest.mark.parametrize("bench, name", [("rejection", "plan.txt"), ("centre_gain", "plan10.txt"),
+                                         ("path_array", "plan_low.txt")])
+def test_gain_window_needs_the_tone_start(tmp_path, capsys, bench, name):
+    print(f"{bench} plan {name} without t_tone")
+    folder = gain_records(tmp_path, bench)
+    lines = (folder / name).read_text().splitlines()
+    (folder / name).write_text("".join(line + "\n" for line in lines if not line.startswith("t_tone")))
+    figures, code, error = run_post(capsys, bench, folder)
+    assert code == 1
+    assert "has no 't_tone'" in error
+    assert set(figures) <= {"phase_errors"}
+
+
+@pytest.mark.parametrize("bench", ["rejection", "centre_gain", "path_array"])
+def test_gain_window_of_whole_cycles_of_every_tone(tmp_path, capsys, bench):
+    print(f"{bench} window of 6 cycles of fc")
+    figures, code, error = run_post(capsys, bench, gain_records(tmp_path, bench, cycles=3))
+    assert code == 1
+    assert "not a whole multiple of 4" in error
+    assert set(figures) <= {"phase_errors"}
+
+
+@pytest.mark.parametrize("bench, name", [("rejection", "wave.txt"), ("centre_gain", "wave10.txt"),
+                                         ("path_array", "wave_low.txt")])
+@pytest.mark.parametrize("damage, message", [("cut", "truncated"), ("garble", "could not convert"),
+                                             ("remove", "no such waveform file")])
+def test_gain_benches_refuse_a_damaged_record(tmp_path, capsys, bench, name, damage, message):
+    print(f"{bench} record {name}: {damage}")
+    folder = gain_records(tmp_path, bench)
+    lines = (folder / name).read_text().splitlines()
+    if damage == "cut":
+        lines = lines[:-len(lines) // 40]
+    elif damage == "garble":
+        lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
+    else:
+        lines = None
+        (folder / name).unlink()
+    if lines is not None:
+        (folder / name).write_text("".join(line + "\n" for line in lines))
+    figures, code, error = run_post(capsys, bench, folder)
+    assert code == 1
+    assert error.startswith("error: ") and message in error
+    assert set(figures) <= {"phase_errors"}
+
+
+@pytest.mark.parametrize("k2, k2_low", [(7 / 8, 0.85), (0.85, 7 / 8)])
+def test_path_array_both_sides(tmp_path, capsys, k2, k2_low):
+    print(f"path array with K2 {k2:.4f} in the 1.25 fc run and {k2_low:.4f} in the 0.75 fc run")
+    upper = cases.FilterRun(cases.FC, {1.0: 0.020, 1.25: 0.014}, k2=k2, cycles=16)
+    lower = cases.FilterRun(cases.FC, {1.0: 0.018, 0.75: 0.022}, k2=k2_low, cycles=16)
+    upper.write(tmp_path, phases=False)
+    lower.write(tmp_path, "_low", phases=False)
+    gains, gains_low = upper.gains(), lower.gains()
     figures, code, _ = run_post(capsys, "path_array", tmp_path)
     assert code == 0
     assert "phase_errors" not in figures
-    assert figures["rejection_db"] == pytest.approx(20 * np.log10(0.95 / 0.09), abs=1e-3)
+    rejection, rejection_low = db(gains[1.0] / gains[1.25]), db(gains_low[1.0] / gains_low[0.75])
+    assert abs(rejection - rejection_low) > 0.5
+    check(figures, {"gain_fc_db": db(gains[1.0]), "gain_side_db": db(gains[1.25]), "rejection_db": rejection,
+                    "vin_fc_peak_mv": 20.0, "vin_side_peak_mv": 14.0, "gain_low_db": db(gains_low[0.75]),
+                    "rejection_low_db": rejection_low, "side_difference_db": rejection - rejection_low},
+          {"vin_fc_peak_mv": 0.01, "vin_side_peak_mv": 0.01, **dict.fromkeys(
+              ["gain_fc_db", "gain_side_db", "rejection_db", "gain_low_db", "rejection_low_db",
+               "side_difference_db"], GAIN_TOLERANCE)})
 
 
-@pytest.mark.parametrize("gain90, gain10", [(0.96, 0.90), (0.90, 0.96)])
-def test_centre_gain_spread_either_order(tmp_path, capsys, gain90, gain10):
-    print(f"centre gains {gain90} and {gain10}")
-    cases.filter_record(tmp_path, 90e3, (gain90, 0), suffix="90", side=False)
-    cases.filter_record(tmp_path, 10e3, (gain10, 0), suffix="10", side=False)
+def test_path_array_needs_its_low_run(tmp_path, capsys):
+    print("path array record without the 0.75 fc run")
+    cases.FilterRun(cases.FC, {1.0: 0.020, 1.25: 0.014}, cycles=16).write(tmp_path, phases=False)
+    figures, code, error = run_post(capsys, "path_array", tmp_path)
+    assert code == 1
+    assert "plan_low.txt: no bench plan" in error
+    assert figures == {}
+
+
+@pytest.mark.parametrize("scale90, scale10", [(0.96, 0.90), (0.90, 0.96)])
+def test_centre_gain_spread_either_order(tmp_path, capsys, scale90, scale10):
+    print(f"centre gains {scale90} and {scale10}, 17 mV at 90 kHz and 23 mV at 10 kHz")
+    runs = {"90": cases.FilterRun(90e3, {1.0: 0.017, 0.75: 0.015}, scale=scale90),
+            "10": cases.FilterRun(10e3, {1.0: 0.023, 0.75: 0.021}, scale=scale10)}
+    for suffix, run in runs.items():
+        run.write(tmp_path, suffix)
+    gains = {suffix: run.gains()[1.0] for suffix, run in runs.items()}
     figures, code, _ = run_post(capsys, "centre_gain", tmp_path)
     assert code == 0
-    assert figures["phase_errors"] == 0
-    assert figures["gain_90k_db"] == pytest.approx(20 * np.log10(gain90), abs=1e-3)
-    assert figures["gain_10k_db"] == pytest.approx(20 * np.log10(gain10), abs=1e-3)
-    assert figures["gain_spread_db"] == pytest.approx(abs(20 * np.log10(gain90 / gain10)), abs=1e-3)
+    assert list(figures)[0] == "phase_errors"
+    check(figures, {"phase_errors": 0, "gain_90k_db": db(gains["90"]), "gain_10k_db": db(gains["10"]),
+                    "vin_90k_peak_mv": 17.0, "vin_10k_peak_mv": 23.0,
+                    "gain_spread_db": abs(db(gains["90"] / gains["10"]))},
+          {"gain_90k_db": GAIN_TOLERANCE, "gain_10k_db": GAIN_TOLERANCE, "gain_spread_db": GAIN_TOLERANCE,
+           "vin_90k_peak_mv": 0.01, "vin_10k_peak_mv": 0.01})
+    assert figures["gain_spread_db"] == pytest.approx(abs(db(scale90 / scale10)), abs=0.1)
+
+
+@pytest.mark.parametrize("k2_90, k2_10", [(7 / 8, 0.85), (0.85, 7 / 8)])
+def test_centre_gain_rejection_low_either_order(tmp_path, capsys, k2_90, k2_10):
+    print(f"K2 {k2_90:.4f} at 90 kHz and {k2_10:.4f} at 10 kHz")
+    runs = {"90": cases.FilterRun(90e3, {1.0: 0.019, 0.75: 0.022}, k2=k2_90),
+            "10": cases.FilterRun(10e3, {1.0: 0.021, 0.75: 0.018}, k2=k2_10)}
+    rejections = {}
+    for suffix, run in runs.items():
+        run.write(tmp_path, suffix)
+        gains = run.gains()
+        rejections[suffix] = db(gains[1.0] / gains[0.75])
+    figures, code, _ = run_post(capsys, "centre_gain", tmp_path)
+    assert code == 0
+    assert abs(rejections["90"] - rejections["10"]) > 0.5
+    check(figures, {"rejection_low_90k_db": rejections["90"], "rejection_low_10k_db": rejections["10"],
+                    "rejection_low_db": min(rejections.values())},
+          dict.fromkeys(["rejection_low_90k_db", "rejection_low_10k_db", "rejection_low_db"], GAIN_TOLERANCE))
 
 
 @pytest.mark.parametrize("suffix", ["90", "10"])
@@ -312,7 +503,7 @@ def test_centre_gain_checks_both_records(tmp_path, capsys, suffix):
     print(f"phase fault at {suffix} kHz")
     for centre, name in ((90e3, "90"), (10e3, "10")):
         faults = {"overrides": {200: [1, 2, 3]}} if name == suffix else None
-        cases.filter_record(tmp_path, centre, (0.95, 0), suffix=name, side=False, phase_faults=faults)
+        cases.FilterRun(centre, {1.0: 0.020, 0.75: 0.016}).write(tmp_path, name, phase_faults=faults)
     figures, code, _ = run_post(capsys, "centre_gain", tmp_path)
     assert code == 0
     assert figures == {"phase_errors": 1}
@@ -355,28 +546,36 @@ def test_path_transient_refuses_a_missing_figure(tmp_path, capsys):
     assert figures == {}
 
 
-@pytest.mark.parametrize("idle, trim", [(13.1, 40.0), (40.0, 13.1)])
-def test_supply_after_trim_done(tmp_path, capsys, idle, trim):
-    print(f"supply {idle} uA after trim, {trim} uA during it")
-    cases.supply_record(tmp_path, idle_ua=idle, trim_ua=trim)
+@pytest.mark.parametrize("idle, start", [(13.1, 40.0), (40.0, 13.1)])
+def test_supply_from_t_measure(tmp_path, capsys, idle, start):
+    print(f"supply {idle} uA from t_measure, {start} uA before it")
+    cases.supply_record(tmp_path, idle_ua=idle, start_ua=start)
     figures, code, _ = run_post(capsys, "supply", tmp_path)
     assert code == 0
     assert list(figures) == ["phase_errors", "idd_ua"]
     assert figures["idd_ua"] == pytest.approx(idle + 2.0, abs=1e-3)
 
 
-def test_supply_needs_a_carrier_cycle_after_trim(tmp_path, capsys):
-    print("supply record ending four periods after trim_done")
+def test_supply_needs_a_carrier_cycle_after_t_measure(tmp_path, capsys):
+    print("supply record ending four periods after t_measure")
     cases.supply_record(tmp_path, periods_after=4.5)
     _, code, error = run_post(capsys, "supply", tmp_path)
     assert code == 1
-    assert "whole clock periods follow trim_done" in error
+    assert "whole clock periods follow t_measure" in error
+
+
+def test_supply_refuses_t_measure_before_the_release(tmp_path, capsys):
+    print("supply plan measuring before rst_n is released")
+    cases.supply_record(tmp_path, measure_period=8)
+    _, code, error = run_post(capsys, "supply", tmp_path)
+    assert code == 1
+    assert "out of order" in error
 
 
 def test_supply_prints_only_phase_errors(tmp_path, capsys):
     print("supply record with two phases high")
     cases.supply_record(tmp_path)
-    cases.write_phases(tmp_path, cases.edge(39.5), 10, faults={"jumps": {25: 0}})
+    cases.write_phases(tmp_path, cases.edge(46.5), 10, faults={"jumps": {25: 0}})
     figures, code, _ = run_post(capsys, "supply", tmp_path)
     assert code == 0
     assert figures == {"phase_errors": 1}
@@ -393,15 +592,13 @@ def test_supply_prints_only_phase_errors(tmp_path, capsys):
                                    "path_transient"])
 def test_bad_plans_fail_with_a_message(tmp_path, capsys, bench, text, message):
     print(f"{bench} plan '{text.strip()}'")
-    for name in ("plan.txt", "plan90.txt", "plan10.txt"):
+    for name in ("plan.txt", "plan90.txt", "plan10.txt", "plan_low.txt"):
         (tmp_path / name).write_text(text)
     for name in ("figures90.txt", "figures10.txt"):
         (tmp_path / name).write_text("".join(f"{figure} 1.0\n" for figure in PATH_FIGURES["90"]))
     figures, code, error = run_post(capsys, bench, tmp_path)
     assert code == 1
     assert error.startswith("error: ") and "Traceback" not in error
-    if bench == "path_array" and message == "has no 'tclk'":
-        message = "has no 't_window'"
     assert message in error
     assert figures == {}
 
