@@ -86,6 +86,7 @@ foreach freq 80e3 720e3
       let b1 = interpolate({$tran}.v(xdut.q1)) gt half
       let b2 = interpolate({$tran}.v(xdut.q2)) gt half
       let b3 = interpolate({$tran}.v(xdut.q3)) gt half
+      set low = $curplot
 
       * Legal Johnson successor: q0 = not q3, the others shift; an illegal state counts too
       let n0 = 1 - b3[0,198]
@@ -93,7 +94,20 @@ foreach freq 80e3 720e3
       let n2 = b1[0,198]
       let n3 = b2[0,198]
       let miss = (n0 ne b0[1,199]) + (n1 ne b1[1,199]) + (n2 ne b2[1,199]) + (n3 ne b3[1,199])
-      let wrong = mean(miss gt 0)*199
+
+      * State again 10 ns before each falling edge: a latch that flips in the high
+      * half and is written back at the next edge would pass the low-half samples
+      setplot new
+      let per = 1/$freq
+      let sample = 5e-6 + (vector(199) + 4 + $duty)*per - 10e-9
+      setscale sample
+      let half = interpolate({$tran}.v(vdd))/2
+      let h0 = interpolate({$tran}.v(xdut.q0)) gt half
+      let h1 = interpolate({$tran}.v(xdut.q1)) gt half
+      let h2 = interpolate({$tran}.v(xdut.q2)) gt half
+      let h3 = interpolate({$tran}.v(xdut.q3)) gt half
+      let held = (h0 ne {$low}.b0[0,198]) + (h1 ne {$low}.b1[0,198]) + (h2 ne {$low}.b2[0,198]) + (h3 ne {$low}.b3[0,198])
+      let wrong = mean(({$low}.miss gt 0) + (held gt 0) gt 0)*199
       echo "clock $freq Hz, duty $duty, setting $setting: $&wrong wrong of 199 transitions"
       let sum_wrong = $total + wrong
       let sum_cases = $cases + 1
