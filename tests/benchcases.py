@@ -28,6 +28,16 @@ VTH_KICK = 0.0008
 WAKE_POINTS = 40
 
 
+def printed(text):
+    """Figures printed as 'name = value' lines, as a dictionary."""
+    figures = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return figures
+
+
 def edge(n, tclk=TCLK):
     return T_CLOCK + n * tclk
 

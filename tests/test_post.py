@@ -10,12 +10,7 @@ def run_post(capsys, bench, folder):
     """Figures printed by the post as a dictionary, its exit code and its error output."""
     code = post.main([bench, "--folder", str(folder)])
     captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return figures, code, captured.err
+    return cases.printed(captured.out), code, captured.err
 
 
 def check(figures, answers, tolerance):
