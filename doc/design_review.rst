@@ -44,7 +44,7 @@ Plan review
      - Cost measured on a 100-period run at tt and recorded in the design
        notes; the wake record cut to 48 and 52 cycles; no planted fault on
        the wake bench.
-     - doc/design_notes.rst, CPU cost section.
+     - Design notes, CPU cost.
    * - R4
      - The read-bus sharing acts inside the recursion; rd = 60 fF gives
        G = 0.90 at the MIM low corner.
@@ -69,9 +69,11 @@ Plan review
      - Smaller slips in the plan's figures; comparator noise not budgeted; a
        field at fc during the trim lowers the threshold.
      - moderate
-     - Corrected in the plan. The datasheet states the no-field condition.
-     - Datasheet. The wake variant with a field during the trim has not been
-       run yet (signoff/pending).
+     - Corrected in the plan. The datasheet states the no-field condition
+       with the run that measured it.
+     - Datasheet. The wake run with a 25 mV field at fc during the trim was
+       made at tt (design notes, "A 25 mV field at fc during the trim"). The
+       noise estimates are on signoff/pending (noise_estimate).
 
 Second review
 -------------
@@ -133,7 +135,7 @@ code and documents, and by short runs of its blocks and of the analog core.
        ss_cold had 40 phase errors (CI run of 8d3b2a9); with the weaker
        keepers the clock generator alone counted without error in 72
        scratch runs up to trtol 10000, and ``make steps`` counts it at
-       three corners (doc/design_notes.rst, Clock generator).
+       three corners (design notes, Clock generator).
      - Project rows ``*_phase_errors`` on rejection, centre_gain, wake and
        supply at every corner; the ``clockgen`` bench at 80 and 720 kHz,
        40 and 60 % duty.
@@ -142,12 +144,11 @@ code and documents, and by short runs of its blocks and of the analog core.
        CI's 120 minutes, and far past it on two cores.
      - serious
      - KLU, shorter records, and a counter that holds at trapezoidal
-       integration, trtol 7: the CIs of b64f21d and e6dd801 took 209 and
-       233 CPU-minutes, 24 and 27 % of 876, still 9 and 33 above the
-       200-minute budget before the model and the logic's checks are added
-       (signoff/pending, cpu_budget).
-     - CPU, time points and iterations before and after in
-       doc/design_notes.rst.
+       integration, trtol 7. The CPU of each CI is in the design notes (CI
+       records), and cpu_budget stays on signoff/pending while it is above
+       the 200 CPU-minute budget.
+     - CPU, time points and iterations before and after in the design notes
+       (CPU cost, CI records).
    * - F3
      - owmeas/post.py had no tests of its own, and ten mutants of it passed
        the suite.
@@ -246,7 +247,7 @@ Review of the changed plan
      - A budget of 200 CPU-minutes for the whole CI, 140 of them for the
        receiver's configuration; cost counted in time points and Newton
        iterations too.
-     - doc/design_notes.rst, CPU cost.
+     - Design notes, CPU cost and CI records.
    * - P2
      - Once the array is drawn, a slip planted in the schematic never
        reaches a simulation.
@@ -274,11 +275,215 @@ Review of the changed plan
      - serious
      - Receiver benches run at 40 % duty. With the first comparator the
        setting matched a 0.2 ns reference in phase order and decisions in
-       nine of twelve corner, clock and duty pairs. With the preamplifier,
-       nine pairs (80 kHz, and 720 kHz at 40 %) matched in phase order,
-       and in 126 of 128 decisions (the others were taken on 0.24 and
-       0.14 mV), and a whole wake record at a 2.5 ns step gave the same
-       trim and figures at tt. The 720 kHz pairs at 60 % and a trim at
-       0.2 ns are open
-       (signoff/pending, counter_setting_reference).
-     - The setting comparison in doc/design_notes.rst.
+       nine of twelve corner, clock and duty pairs. With the preamplifier and
+       the 0.42/15 um keepers all twelve pairs matched in phase order, and
+       47 of 48 and 234 of 240 decisions matched (the others taken 0.08 to
+       0.49 mV from vth). Whole wake records at a 2.5 ns step trimmed to the
+       same code in four of five runs, and one code higher at ff_hot,
+       sample 1. A trim at 0.2 ns is not run (signoff/pending,
+       counter_setting_reference).
+     - Design notes, "Setting against a 0.2 ns reference" and "The wake
+       record at a 2.5 ns step".
+
+Review of the drawn core
+------------------------
+
+The receiver with its path array drawn and extracted, the 0.42/15 um keepers
+and the comparator's preamplifier was reviewed by reading its netlists, the
+extraction, the benches and the measurement code, and by short runs at one
+corner at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - rejection_db was a DFT of the whole vout waveform, though for 60 % of
+       each period rd floats after the comparator has decided. At tt and
+       90 kHz the printed 21.96 dB was 20.2 to 20.5 dB from vout sampled
+       just before the decisions, so the stretch row had about 0.5 dB of
+       margin.
+       path_array.rejection_db used the same function.
+     - serious
+     - Every gain (rejection, centre gain, the array alone) is taken from
+       vout sampled 2 ns before each decision, against vin by a DFT over
+       whole cycles (owmeas/post.py).
+     - Synthetic records in tests/test_post.py whose vout holds another
+       level after each read. rejection, centre_gain and path_array rerun,
+       with their figures in the design notes.
+   * - E2
+     - The vin bus ran beside the floating read bus over 41 um of metal2
+       with no shield (2.56 fF extracted), so rd followed about 12 % of vin
+       while it floated, a path around the filter. The array alone gave
+       21.58 dB extracted against 20.49 dB on the schematic, and the
+       coupling lowered the rejection at 0.75 fc from 19.95 to 19.31 dB.
+     - serious
+     - A vss metal2 shield between rd and vin along the array
+       (scripts/gen_path_array.py). The extracted rd-to-vin capacitance fell
+       from 2.56 to 0.61 fF. Rejection is measured on both sides of fc.
+     - Row rejection_low (centre_gain.rejection_low_db at least 14 dB,
+       every corner) and row path_array_sides in signoff/ow_path_array.toml
+       (rejection at 1.25 fc less rejection at 0.75 fc within +-0.5 dB,
+       every corner).
+   * - E3
+     - The 50 mV tone's worst phase was set at vin, but vout at the
+       decisions lags vin by 4.1 degrees at fc, so its peak landed
+       18.4 degrees from a decision instead of 22.5 and the 50 mV rows were
+       1.2 mV easier than intended.
+     - moderate
+     - Both tones are placed by the phase of vout at the decisions (the
+       wake bench's out_lag), and the post-processing refuses a tone more
+       than 1 degree from its place at vout.
+     - The wake bench and tests/test_post.py.
+   * - E4
+     - The trip point was vout - vmid averaged over whole periods, which
+       takes in the step at read-off (-2.91 mV at tt against -0.20 mV at
+       the decisions), so the threshold above the trip point read about
+       2.7 mV high.
+     - moderate
+     - The trip point is vout - vmid sampled at the decisions of the quiet
+       window.
+     - The wake bench's trip_point_mv and tests/test_post.py.
+   * - E5
+     - Three slips passed the tests: rejection as a ratio of outputs with
+       vin ignored, a rejection window opening at the tone's start, and
+       centre gain from the output alone. The synthetic records held steady
+       tones from t = 0 at the nominal amplitude, and the plans carried no
+       tone start.
+     - moderate
+     - Plans write each tone's start, and a gain window that opens fewer
+       than 40 cycles after its tone is refused. Synthetic records build up
+       from the tone's start with unequal vin amplitudes.
+     - pytest (tests/test_post.py).
+   * - E6
+     - The counter's 0.42/15 um keepers and 50 fF storage nodes take about
+       500 um2 against about 100 um2 for four PDK flip-flops, and load each
+       latch output with about 76 fF (the design notes said 110 fF). L =
+       15 um sits near the model's edge.
+     - moderate
+     - None now. The keepers hold the counter at every setting tried, and
+       the clock generator is not drawn yet. The reason, the area and the
+       corrected load are in the design notes. Revisit when the clock
+       generator is drawn.
+     - Design notes, Clock generator.
+   * - E7
+     - The preamplifier's first stage has a poly tail, so a vout step moves
+       its source and couples onto vth through the DAC tap. The design
+       notes gave the whole kick on vth to the latch.
+     - minor
+     - None in this work. It is stated as a signal-dependent threshold
+       error of -0.45 to +0.24 mV per 20 mV step at ss_cold, recovering in
+       about 1.2 us, below the 0.5 mV that the setting's decisions are held
+       to.
+     - The comparator bench prints its offset. No row.
+   * - E8
+     - Both counting checks sample once per period (clockgen_steps in the
+       low half, phase_errors in the high half), so a slave latch that
+       flips and is rewritten before the next sample is never seen.
+     - minor
+     - benches/clockgen_steps.sp also reads the counter 10 ns before each
+       falling edge and counts a transition as wrong when that state differs
+       from the low half before it. The receiver benches' phase_errors still
+       sample once per period, in the high half.
+     - ``make steps`` (0 wrong of 12 x 199 transitions at each of tt,
+       ss_cold and ff_hot on 92aa5d3; a scratch copy with one sample set a
+       period off counts 49).
+   * - E9
+     - Each path's C1 units sat in rows 0 and 1, 38 to 82 um from their C2
+       centroid, so a linear gradient moves each path's ratio differently.
+       Both this and the 0.64 % spread of K1 from wiring lie below the
+       random mismatch unless the gradient exceeds about 0.3 % per 100 um.
+     - minor
+     - The eight C1 units sit in the middle rows (columns 2 to 5), and each
+       path's C2 units in two outer columns on its C1's row. The C1 and C2
+       centroids coincide for four paths and lie 9.1 um apart for the other
+       four, against 38 to 82 um before.
+     - The layout script and LVS.
+   * - E10
+     - Smaller points. Magic adds 11.8 fF of pad capacitance to each MIM
+       unit (about 4.7 %), which does not follow the MIM corners. The
+       metal3 risers from the switches crossed the phb buses unshielded.
+       The layout script printed about 9,000 lines in each CI log. R7 still
+       listed the field-during-trim run as not made, and the design notes
+       ran to 812 lines.
+     - minor
+     - The MIM pad is noted in the design notes. The risers cross the phb
+       buses in metal4 over a small vss metal3 plate on each switch pair,
+       and top1 and top2 to the phb lines fell from about 0.6 fF to 0.05 to
+       0.13 fF. The layout script prints about 40 lines. R7 is corrected,
+       and the design notes are cut to short entries.
+     - The layout script, the design notes and this table.
+
+Review of the plan changed after the drawn core
+-----------------------------------------------
+
+The plan's changes after that review (gains at the decisions, both sides of
+fc, the CPU levers) were read again by arithmetic on the project's figures,
+without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The levers left about 165 CPU-minutes at the idle rate against the
+       140 asked for. KLU and trapezoidal integration were already in the
+       cost, trtol 15 and 30 moved decisions, tclk/28 removes at most a
+       quarter of the time points, and a 128-clock wait about 9.5 % of the
+       iterations. The acceptance rule also asked for trimmed codes
+       against a 0.2 ns reference, about 20 CPU-hours a trim, which the
+       setting already missed by one code at ff_hot, sample 1.
+     - serious
+     - Cost is stated in CPU-minutes measured alone and in Newton
+       iterations, and the clock generator's own bench is added to the
+       levers. A setting is accepted on phase order, on decisions more than
+       0.5 mV from vth, and on wake counts at a 2.5 ns step. A trimmed code
+       may differ by one only within 0.5 mV of a code boundary.
+     - The CI records in the design notes, and signoff/pending (cpu_budget)
+       while the CI is above budget.
+   * - G2
+     - No check could see a shortened trim wait. The locked trim_bench row
+       runs once at tt, where the leakage is about a thousand times below
+       ff_hot, and the wake rows at 90 kHz see about 0.1 mV, so the 10 kHz,
+       ff_hot case never reaches a bench.
+     - serious
+     - The wait stays at 256 clocks. trim_bench_hot comes with the trim
+       logic's bench, which is not built yet (signoff/pending,
+       trim_logic_checks).
+     - That later work (trim_bench_hot and the trim fault).
+   * - G3
+     - Refusing every window that opens fewer than 40 cycles after its tone
+       would void the wake bench, whose 20 mV vin window opens at cycle 32
+       of a 40-cycle tone.
+     - moderate
+     - The 40-cycle rule applies to gain windows only. The wake bench's vin
+       windows keep their place.
+     - tests/test_post.py.
+   * - G4
+     - With tones at 0.75 fc, fc and 1.25 fc in one run, 2fc - 0.75fc and
+       the mismatch image of 0.75 fc both land on 1.25 fc, so the rejection
+       rows would no longer measure one tone. A 14 dB bar on the lower side
+       also cannot catch a lost shield (19.31 against 19.95 dB).
+     - moderate
+     - centre_gain runs hold tones at fc and 0.75 fc only, and the array's
+       second run holds fc and 0.75 fc. Row path_array_sides holds the two
+       sides within 0.5 dB.
+     - Rows rejection_low and path_array_sides.
+   * - G5
+     - The trip point moved to decision samples while vth was still
+       averaged over whole periods, though it carries the comparator's kick
+       (up to about 1 mV), and the 20 mV tone was still placed by vin.
+     - moderate
+     - vth is sampled at the same instants as vout, and both tones are
+       placed by the phase of vout at the decisions.
+     - The wake bench and tests/test_post.py.

@@ -60,11 +60,15 @@ that failed is listed in `signoff/pending`), ngspice 45 with d_cosim, xschem,
 Icarus Verilog 13 and the sky130A PDK under `$PDK_ROOT`. Python packages are
 listed in `requirements.txt`.
 
-Run the main job, the wake bench at the typical corner:
+Run the main job, one wake record at the typical corner without mismatch
+(power-up, trim, then the 20 mV and 50 mV tones at fc = 90 kHz):
 
 ```
 make wake
 ```
+
+It takes about 15 minutes of one core. The figures are printed at the end, and
+the run's folder is `build/signoff/ortus_wake/spec/wake/tt`.
 
 Pass the tests (measurement tests under pytest, then `signoff run` on every
 configuration):
@@ -96,7 +100,7 @@ make test
 | spice/ | hand-written top level `ortus_wake.spice`, estimated wire loads, bench parts (coil, stimulus) |
 | rtl/ | `ow_trim` and its d_cosim wrapper |
 | benches/ | ngspice decks |
-| owmeas/ | measurement code (tone amplitude by DFT over whole cycles, gain, fire counts) |
+| owmeas/ | measurement code (gains from vout at the comparator's decisions against vin, fire counts, wiring capacitance) |
 | scripts/ | generators of the regular schematics |
 | signoff/ | configuration, locked limits, open items |
 | crossings/, stress/ | configurations of the runs outside CI (`make crossings`, `make steps`) |
