@@ -90,13 +90,13 @@ while run < 2
     alterparam duty = 0.6
     alterparam release_clocks = 1
     reset
-    option method=trap trtol=7 reltol=2e-3 vntol=1e-5
+    option method=trap trtol=7 reltol=2e-3 vntol=1e-5 bypass=1
   end
   let first_edge = per/4
   let release = first_edge + release_clocks*per + duty*per + (1-duty)*per/2
   let first_phase = first_edge + (release_clocks+1)*per
   let stop = first_phase + 24*per
-  let step_max = per/200 + run*(per/56 - per/200)
+  let step_max = per/200 + run*(200e-9 - per/200)
   tran 0.1n $&stop 0 $&step_max
 
   let vs = v(vdd)[length(time)-1]
@@ -251,10 +251,10 @@ set recover_late = 0
 repeat 16
   alterparam start = $start
   reset
-  option method=trap trtol=7 reltol=2e-3 vntol=1e-5
+  option method=trap trtol=7 reltol=2e-3 vntol=1e-5 bypass=1
   let per = 1/720e3
   let stop = 14*per
-  let step_max = per/56
+  let step_max = per/20
   tran 0.1n $&stop 0 $&step_max
 
   * Clocks to the legal cycle from each start, by the state walk of scripts/clockgen_states.py

@@ -3,7 +3,7 @@ ow_clockgen counting at coarse integration steps
 * The clock generator alone, with 30 fF of MIM on every output, counting 200 clocks
 * at each clock and duty under three integration settings: the receiver benches'
 * setting, and trapezoidal and gear with no truncation-error control (trtol 10000),
-* where every step is the maximum step tclk/56 unless Newton fails.
+* where every step is the maximum step, tclk/20 or 200 ns, unless Newton fails.
 
 .param per = {1/80k}
 .param duty = 0.4
@@ -42,7 +42,7 @@ xloadb7 phb7 vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
 xloadstrobe strobe vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
 
 * Receiver benches' tolerances; method and trtol are set per run below
-.option reltol=2e-3 vntol=1e-5
+.option reltol=2e-3 vntol=1e-5 bypass=1
 .options klu
 
 .control
@@ -72,7 +72,7 @@ foreach freq 80e3 720e3
       end
       let per = 1/$freq
       let stop = 5e-6 + 203*per
-      let step_max = per/56
+      let step_max = per/20 - (per/20 gt 200e-9)*(per/20 - 200e-9)
       tran $&step_max $&stop 0 $&step_max
       set tran = $curplot
 

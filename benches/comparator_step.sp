@@ -2,7 +2,7 @@ ow_comparator decisions at the receiver benches' integration, driven by the foll
 .include $ROOT/spice/ow_comparator_bench.spice
 
 * The receiver benches' setting (spice/ow_bench.spice) at 720 kHz
-.option method=trap trtol=7 reltol=2e-3 vntol=1e-5
+.option method=trap trtol=7 reltol=2e-3 vntol=1e-5 bypass=1
 .options klu
 
 .control
@@ -10,7 +10,7 @@ set num_threads=1
 save v(vdd) v(clk) v(inp) v(inn) v(out) i(vsupply)
 let per = 1/720e3
 let stop = 122.5*per
-let tmax = per/56
+let tmax = per/20
 tran 0.5n $&stop 0 $&tmax
 linearize
 .endc

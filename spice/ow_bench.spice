@@ -24,9 +24,11 @@ rreset reset rst_n 1k
 .csparam t_clock = {t_ramp}
 .csparam t_reset = {t_reset}
 
-* Integrate with the trapezoidal rule at trtol 7, KLU, and a maximum step of tclk/56.
-* The counter's weak keepers and 50 fF storage nodes hold their state at this
-* setting; with minimum keepers and bare nodes a closed latch flipped in one step.
-.param tmax = {tclk/56}
-.option method=trap trtol=7 reltol=2e-3 vntol=1e-5
+* Integrate with the trapezoidal rule at trtol 7, KLU, device bypass and a maximum step
+* of tclk/20, at most 200 ns. The counter's weak keepers and 50 fF storage nodes hold their
+* state at this setting. Steps of 450 ns flip them at ff_hot even so, which sets the cap.
+* Against 0.2 ns references the decisions differ only within 0.6 mV of vth, as at
+* tclk/56 without bypass, at about half the CPU (doc/design_notes.rst).
+.param tmax = {min(tclk/20, 200n)}
+.option method=trap trtol=7 reltol=2e-3 vntol=1e-5 bypass=1
 .options klu
