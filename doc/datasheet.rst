@@ -158,10 +158,14 @@ made in 2 us, 12 clocks after trim_done, and the tones 500 clocks later
      - 0
 
 The wakes after the change come from the step itself. The DAC's taps grow
-with the supply while the offset does not, so trimmed at 1.62 V with +18 mV
-of offset and run at 1.98 V, the threshold stood 41.5 mV above the quiet
-output, about 2 mV below the 50 mV tone at the decisions. Trim again after
-any supply change larger than 30 mV.
+with the supply while the offset does not. Trimmed at 1.62 V with +18 mV of
+offset and run at 1.98 V, the threshold stands 39.2 mV above the quiet
+follower output at the decisions, against 44.3 mV for the 50 mV tone's
+smallest deciding sample (47.9 mV at the decisions, 22.5 degrees from its
+peak), so about 5 mV of margin is left for the comparator's own offset
+(the ``wake_cross_supply`` run in the CI of 087ed5e, which also missed no
+cycle and never fired in the 20 mV tone). Trim again after any supply change
+larger than 30 mV.
 
 Results
 -------
@@ -175,4 +179,4 @@ Noise has not been estimated. ngspice devices are silent in transient, so the
 margins in the table hold in simulation exactly; the noise of the follower,
 kT/C and the comparator will be estimated from ``.noise`` and labelled as an
 estimate. The loaded Q and the model's agreement wait for the real-number
-model, and the drawn path array for its layout.
+model.

@@ -350,27 +350,29 @@ The digital parts were cut first, but gear at trtol 1 took back more than
 those cuts gave. The latches with keepers then allowed trapezoidal
 integration. The table gives time points and Newton iterations of the receiver
 benches at tt (ngspice's ``rusage``). 4596a6e ran gear, trtol 1, tclk/56 and
-50 % duty, the other columns are CI runs at trapezoidal, trtol 7, KLU, tclk/56
-and 40 % duty on the extracted array.
+50 % duty, the next three columns are CI runs at trapezoidal, trtol 7, KLU,
+tclk/56 and 40 % duty on the extracted array (b32b62c made the same points
+and iterations as b64f21d), and 087ed5e is the CI run at tclk/20 (200 ns at
+most) with device bypass and the supply bench without the trim.
 
-============  ==========  =========  =========  =========  =========
-Bench         Figure      4596a6e    031db06    e54d9d7    b64f21d
-============  ==========  =========  =========  =========  =========
-rejection     periods     477        406
-rejection     points      151,717    41,633     39,934     40,908
-rejection     iterations  589,932    185,573    180,689    185,269
-centre_gain   periods     832        817
-centre_gain   points      270,347    89,969     86,540     88,539
-centre_gain   iterations  1,035,469  390,983    392,734    402,236
-supply        periods     503        430
-supply        points      160,726    44,701     42,647     43,690
-supply        iterations  633,334    201,819    193,683    201,258
-wake          periods     1,340      1,201
-wake          points      414,696    125,887    119,596    122,367
-wake          iterations  1,634,700  567,294    549,788    566,468
-cross_supply  points                            172,840    177,533
-cross_supply  iterations                        804,703    829,295
-============  ==========  =========  =========  =========  =========
+============  ==========  =========  =========  =========  =========  =======
+Bench         Figure      4596a6e    031db06    e54d9d7    b64f21d    087ed5e
+============  ==========  =========  =========  =========  =========  =======
+rejection     periods     477        406                              406
+rejection     points      151,717    41,633     39,934     40,908     30,105
+rejection     iterations  589,932    185,573    180,689    185,269    154,355
+centre_gain   periods     832        817                              817
+centre_gain   points      270,347    89,969     86,540     88,539     79,930
+centre_gain   iterations  1,035,469  390,983    392,734    402,236    375,906
+supply        periods     503        430                              120
+supply        points      160,726    44,701     42,647     43,690     7,949
+supply        iterations  633,334    201,819    193,683    201,258    39,612
+wake          periods     1,340      1,201                            1,201
+wake          points      414,696    125,887    119,596    122,367    90,297
+wake          iterations  1,634,700  567,294    549,788    566,468    470,241
+cross_supply  points                            172,840    177,533    131,366
+cross_supply  iterations                        804,703    829,295    696,817
+============  ==========  =========  =========  =========  =========  =======
 
 That is 309 to 325 points and 1,220 to 1,259 iterations per clock period
 before, and 103 to 110 and 457 to 479 in 031db06. The preamplifier added none,
@@ -414,6 +416,8 @@ e54d9d7        51 min 25 s  258      OPEN, PASS  three, for 20 minutes
 d015433        40 min 36 s  229      OPEN, PASS  none
 b64f21d        37 min 19 s  209      OPEN, PASS  none
 e6dd801        41 min 39 s  233      OPEN, PASS  none
+b32b62c        46 min 34 s  236      OPEN, PASS  pytest and short Magic runs
+087ed5e        22 min 17 s  123      OPEN, PASS  none
 =============  ===========  =======  ==========  ==========================
 
 The first CI failed on centre_gain_match, a measurement fault (0.62, 0.01 and
@@ -425,12 +429,37 @@ e6dd801), and every PASS includes a clean DRC, a matched LVS and the caught
 layout fault. The path array of e923e69 gave path_array_rejection 21.58, 21.57
 and 21.58 dB at tt, ss_cold and ff_hot.
 
-The budget is 200 CPU-minutes for the whole CI, 140 of them for the receiver's
-configuration. On two cores a CI lasts about half as many minutes as it takes
-CPU-minutes (209 CPU-minutes are about 1 h 45 min), against CI's 120 minutes.
-Two CIs of one circuit (b64f21d, e6dd801) differ by 24 CPU-minutes, so compare
-time points and iterations when the machine's load differs. cpu_budget stays
-on signoff/pending while the CI is above budget.
+The budget is 200 CPU-minutes for the whole CI, 140 of them for today's two
+configurations, so that the model, the logic's benches and the flow have 60.
+On two cores a CI lasts about half as many minutes as it takes CPU-minutes,
+against CI's 120 minutes. Two CIs of one circuit (b64f21d, e6dd801) differ by
+24 CPU-minutes, so compare time points and iterations when the machine's load
+differs.
+
+The CIs of b32b62c and 087ed5e were measured the same way, the second alone on
+the machine. Their receiver benches made 9.02 and 7.23 million Newton
+iterations in 1.94 and 1.40 million time points. Taking the block benches' run
+times, the pytest run and the builds (about 1,700 and 600 CPU-seconds) out of
+the user time leaves about 1.38 and 0.94 CPU-ms an iteration. 087ed5e took
+7,390 s of user time and 54 s of system time, 123 CPU-minutes, about 1 h 3 min
+on two cores. Four changes made the difference:
+
+- The supply bench measures the running core with the code tied, after 80
+  periods of reset and one carrier cycle, instead of after the whole trim
+  (201,258 against 39,612 iterations at tt; 22.40 uA in the CI of b32b62c,
+  22.42 uA in that of 087ed5e).
+- The clock generator bench counts its 80 kHz and recovery runs at the
+  receiver benches' setting, keeping gear only for the 720 kHz edge times and
+  current (about 1,360 against 318 CPU-seconds for three corners, every
+  figure the same).
+- The maximum step is tclk/20, at most 200 ns, instead of tclk/56 (19 % fewer
+  iterations in the twelve reference records).
+- Device bypass, which cut the CPU per iteration by about a third.
+
+The two largest figures moved little with the last two: at tt the wake record's
+thresholds by 0.005 mV (31.990 mV at 2.5 ns, 31.995 mV at the new setting,
+31.991 mV at the old), and rejection and centre gain by up to 0.034 dB
+(rejection 20.43 against 20.46 dB, on this tree at the old setting).
 
 Setting against a 0.2 ns reference
 ----------------------------------
@@ -462,8 +491,47 @@ the follower's output (``xmu=0.4`` halved it at 7 % more time points).
 
 A reference takes 0.90 to 1.14 million time points and 3,500 to
 4,100 CPU-seconds, against 2,000 to 12,000 points and 14 to 90 CPU-seconds at
-the benches' setting. A trim at 0.2 ns is not run (signoff/pending,
-counter_setting_reference).
+the benches' setting. A trim at 0.2 ns is not run.
+
+For the present setting, twelve new references (tree of b32b62c, every corner,
+80 and 720 kHz, 40 and 60 % duty, code 12, rst_n released after 44 periods at
+720 kHz so that vmid has settled) were compared with candidate settings, and a
+case passes only when every differing decision lies within 0.5 mV of vth 2 ns
+before the falling edge, 2 ns before the strobe and at the strobe. The phase
+order matched in every pair. The iterations and points are those of the
+twelve records against tclk/56.
+
+====================================  ============  ==========  ======
+Setting (trapezoidal, trtol 7)        Cases passed  Iterations  Points
+====================================  ============  ==========  ======
+tclk/56 (the earlier setting)         10 of 12      0           0
+tclk/40                               10 of 12      -7.9 %      -13 %
+tclk/28                               10 of 12      -15 %       -24 %
+tclk/20                               11 of 12      -19 %       -30 %
+tclk/20, 200 ns at most, bypass       11 of 12      as tclk/20  at 720 kHz
+====================================  ============  ==========  ======
+
+Every failing decision is one that tclk/56 also takes the other way, all at
+ff_hot and 720 kHz. At 40 % duty the first read after the release of rst_n
+carries a 0.53 mV error on path 0 at the benches' tolerances, at every step
+from 2 ns to tclk/20 and with trtol 1, gear, reltol 1e-3 or vntol 1e-6 alone;
+it decays by 7/8 a carrier cycle and leaves about 0.007 mV by the end of the
+trim's wait. At 60 % duty, period 81 has the same vout in both records within
+0.006 mV, but the decision differs at -0.36 mV 2 ns before the falling edge
+and -0.59 mV at the strobe: the benches' tolerances move the comparator's trip
+point by about 0.5 mV at ff_hot. That is past the 0.5 mV of the acceptance rule
+for the earlier setting and the present one alike, and it stays on
+signoff/pending (setting_reference_ff_hot).
+
+Device bypass (``.option bypass=1``) keeps the same decisions at 720 kHz at
+tclk/56 and tclk/20, and cuts the CPU of a record by about a third at the same
+iterations (53.4 against 34.7 CPU-s at tt, 720 kHz, tclk/56, both on this tree
+at one time). It widens the largest vout difference from the reference from
+0.33 to 0.50 mV at tt. With truncation control off (``make steps``'s free
+settings) the counter flipped at ff_hot and 80 kHz at steps of 446 and 625 ns
+(tclk/28 and tclk/20: 85 and 90 wrong transitions of 2,388) and held at 312 ns
+(tclk/40), so the receiver benches cap the step at 200 ns, which binds only
+at 80 kHz, where the capped setting passes all six cases.
 
 The wake record at a 2.5 ns step
 --------------------------------
@@ -485,15 +553,116 @@ samples of wake high                3,080               3,080
 
 With the 0.42/15 um keepers (12f792f) the record ran again at 2.5 ns at tt and
 with samples 1 and 2 at ss_cold and ff_hot, every count 0. Four runs trimmed
-to the code of the CI of b64f21d, within 0.005 mV. At ff_hot, sample 1, the
-2.5 ns run trimmed one code higher (vth 37.186 against 32.882 mV, 36.58
-against 32.28 mV above the trip point). That code rests on a decision taken
-near the trip point, and the benches' setting moves vout by up to about
-0.5 mV, so it can land either way. Both thresholds meet every wake row, and
-the difference stays on signoff/pending (counter_setting_reference).
+to the code of the CI of b64f21d, within 0.005 mV, and ff_hot, sample 1,
+trimmed one code higher (vth 37.186 against 32.882 mV).
+
+On the shielded array (tree of 0226e53, the wake deck with the comparator's
+output and the code saved) the same five records ran at 2.5 ns and at the
+present setting (tclk/20 with bypass). Every run had no phase error, and every
+count (fires in the 20 mV tone, missed 50 mV cycles, false wakes) was 0 in
+both. The figures are vth after trim and the trip point, above vmid, in mV.
+
+====================  ================  ================
+Run                   2.5 ns            present setting
+====================  ================  ================
+tt                    31.990, 0.305     31.995, 0.333
+ss_cold, sample 1     27.212, 1.009     27.217, 1.021
+ss_cold, sample 2     35.995, 4.292     35.987, 4.280
+ff_hot, sample 1      37.189, 0.920     32.881, 0.929
+ff_hot, sample 2      43.483, 4.099     43.484, 4.128
+====================  ================  ================
+
+At ff_hot, sample 1, the runs part at the trim's third trial, code 12, whose
+tap (half a step low) is the boundary between the codes that end at 19 and
+20. At 2.5 ns 10 of its 16 decisions fired, with vout - vth between +0.56 and
++0.99 mV 2 ns before them; at the present setting none fired, at +0.56 to
++1.07 mV. The trip point therefore lies within about 0.5 mV of that boundary,
+inside the 0.5 mV by which the setting moves the comparator's trip point at
+ff_hot, and the code may land either way, as any comparator with noise would
+land it. Both codes meet every wake row (the threshold 36.27 and 31.95 mV
+above the trip point), so this difference is not kept as an open item. The
+2.5 ns records took 2.03 to 2.15 million iterations each, the present setting
+0.47 million.
 
 Gains at the decisions and the shielded read bus
 ------------------------------------------------
 
-This section holds the gains taken at the decisions, the read bus with its vin
-shield, and the CPU of that tree.
+Rejection read where the comparator does not look
+  Seen: the CI of b32b62c printed rejection_db 21.96, 21.97 and 21.96 dB at
+  tt, ss_cold and ff_hot, a DFT of the whole follower output. Its own records
+  sampled 2 ns before each decision give 20.51, 20.55 and 20.46 dB (scratch
+  resampling with the present owmeas).
+  Cause: for 60 % of each period the read switch is open, rd floats and
+  follows vin through the wiring, and the comparator has already decided.
+  Fix: every gain is taken from vout 2 ns before each decision against vin by
+  a DFT over whole cycles, and a gain window that opens under 40 carrier
+  cycles after its tone is refused. The synthetic records of the tests build
+  up from the tone's start through the eight-path recursion, and each of four
+  slips fails pytest: a continuous DFT of vout (14 tests), a rejection without
+  vin (8), a window from the tone's start (16), a centre gain from the output
+  alone (2).
+
+Read bus coupled to vin
+  Seen: the extracted array held 2.56 fF from rd to vin. At the decisions its
+  two sides differed by 0.21 dB at tt (20.21 dB at 1.25 fc, 20.01 dB at
+  0.75 fc; ``path_array`` on a scratch build of b32b62c's layout).
+  Cause: 41 um of unshielded metal2, 0.8 um apart. While rd floats it follows
+  vin, and the next read shares that with C2.
+  Fix: a vss metal2 shield between the buses: 0.61 fF, with rd's own wiring at
+  12.6 fF (10.9 fF before). The sides are 20.15 and 20.08 dB at tt. Row
+  path_array_rd_vin holds the extracted capacitance at 1 fF, because the
+  0.5 dB row on the two sides would not see a lost shield at the decisions.
+
+C1 centred with its C2 raised K1
+  Seen: with the C1 units in the middle rows, each C1 wire runs beside its own
+  path's C2 wire, and that coupling acts as extra C1. Counting it, the
+  effective K1 rose from 0.1289 to 0.1304 on average, while its spread
+  between paths fell from 1.2 to 0.45 % (sums of the extracted capacitances,
+  250 fF a unit). A first placement, with C1 wires beside other paths' wires,
+  gave +3.9 % and a 3.6 % spread.
+  Fix: none beyond that placement. The rise costs about 0.1 dB of rejection.
+
+The 50 mV tone 18 degrees from a decision at vout
+  Seen: in the CI of b32b62c the 50 mV tone peaked at vout 17.99 to 18.48
+  degrees from the nearest decision, and the 20 mV tone 3.8 to 4.4 degrees
+  off, so the 50 mV rows were about 1.2 mV easier than meant.
+  Cause: the tones were placed at vin, and vout at the decisions lags vin by
+  about 4.4 degrees at fc (the read-bus sharing).
+  Fix: both tones start out_lag = 4.5 degrees earlier, and the post-processing
+  refuses a tone that lies more than 1 degree from its place at vout.
+
+The figures before and after, at tt, ss_cold and ff_hot. The first column is
+the CI of b32b62c as it printed them, the second the same records sampled at
+the decisions by the present owmeas (the array alone from a scratch build of
+b32b62c's layout, at tt only), and the third the CI of 087ed5e. Every wake
+count was 0 in both CIs.
+
+=============================  ====================  ====================  ====================
+Figure                         b32b62c, printed      b32b62c, decisions    087ed5e
+=============================  ====================  ====================  ====================
+rejection (dB)                 21.96/21.96/21.96     20.51/20.55/20.46     20.46/20.49/20.34
+centre-gain spread (dB)        0.029/0.027/0.033     0.037/0.032/0.040     0.050/0.040/0.064
+rejection at 0.75 fc (dB)      not measured          not measured          20.02/20.10/19.97
+array alone, 1.25 fc (dB)      21.58/21.57/21.58     20.21                 20.17/20.22/20.11
+array alone, 0.75 fc (dB)      not measured          20.01                 20.11/20.16/20.01
+array, sides apart (dB)        not measured          0.21                  0.058/0.062/0.094
+threshold above trip, tt (mV)  34.34                 31.64                 31.66
+the same, samples (mV)         31.5-38.2/30.0-35.6/  29.0-35.5/26.2-31.7/  29.1-35.5/26.2-31.7/
+                               32.3-39.9             31.9-39.3             32.0-39.4
+20 mV tone at vout (deg)       not measured          3.8 to 4.4            0.01 to 0.46
+50 mV tone at vout (deg)       not measured          18.0 to 18.5          21.8 to 22.4
+=============================  ====================  ====================  ====================
+
+The rejection at 0.75 fc is the smaller of the 90 and 10 kHz runs, the tone
+phases are the distance of the peak from the nearest decision over every wake
+run, and the array alone at 087ed5e is ``signoff run
+signoff/ow_path_array.toml`` on the extracted layout.
+
+Trip point read over whole periods
+  Seen: the wake bench averaged vout and vth over whole clock periods, which
+  holds the step at read-off and the comparator's kick. In the records of
+  b32b62c the threshold stood 34.34 mV above the trip point at tt by that
+  average and 31.64 mV at the decisions (29.97 against 26.17 mV at ss_cold,
+  sample 1).
+  Fix: vout - vmid and vth - vmid are sampled 2 ns before the decisions of
+  the quiet window.

@@ -143,10 +143,11 @@ code and documents, and by short runs of its blocks and of the analog core.
      - A whole CI cost 876 CPU-minutes (2 h 09 min on eight cores), past
        CI's 120 minutes, and far past it on two cores.
      - serious
-     - KLU, shorter records, and a counter that holds at trapezoidal
-       integration, trtol 7. The CPU of each CI is in the design notes (CI
-       records), and cpu_budget stays on signoff/pending while it is above
-       the 200 CPU-minute budget.
+     - KLU, shorter records, a counter that holds at trapezoidal
+       integration, trtol 7, and later a maximum step of tclk/20 (200 ns at
+       most) with device bypass. The CI of 087ed5e took 123 CPU-minutes for
+       both configurations, within the 140 left before the model and the
+       logic's checks.
      - CPU, time points and iterations before and after in the design notes
        (CPU cost, CI records).
    * - F3
@@ -448,9 +449,13 @@ without simulation.
        iterations, and the clock generator's own bench is added to the
        levers. A setting is accepted on phase order, on decisions more than
        0.5 mV from vth, and on wake counts at a 2.5 ns step. A trimmed code
-       may differ by one only within 0.5 mV of a code boundary.
-     - The CI records in the design notes, and signoff/pending (cpu_budget)
-       while the CI is above budget.
+       may differ by one only within 0.5 mV of a code boundary. The supply
+       bench, the clock generator's counting runs, tclk/20 and device bypass
+       took the CI from 236 to 123 CPU-minutes (9.02 to 7.23 million
+       iterations). Every setting tried, the earlier one too, takes one
+       decision at ff_hot 0.59 mV from vth the other way (signoff/pending,
+       setting_reference_ff_hot).
+     - The CI records and the setting's comparison in the design notes.
    * - G2
      - No check could see a shortened trim wait. The locked trim_bench row
        runs once at tt, where the leakage is about a thousand times below

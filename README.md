@@ -19,34 +19,43 @@ rst_n ───►     (precharge while rst_n is low)               vth │     
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run
-signoff/ortus_wake.toml` on commit b64f21d (fresh clone, SIGNOFF OPEN, so
-every item that failed is on `signoff/pending`), with the path array as its
-extracted layout and the other blocks as schematics.
+Every figure below comes from the CI run of `signoff run` on commit 087ed5e
+(fresh clone, empty HOME, SIGNOFF OPEN on `signoff/ortus_wake.toml` with
+every failing item on `signoff/pending`, SIGNOFF PASS on
+`signoff/ow_path_array.toml`), with the path array as its extracted layout and
+the other blocks as schematics. Every gain is taken from the follower output
+2 ns before each comparator decision, against the filter input.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| rejection at 1.25 fc, fc = 90 kHz | >= 14 dB (stretch 20) | 21.96 dB | 21.96 dB | 21.96 dB | rejection |
-| centre gain spread, 10 against 90 kHz | <= 1.5 dB | 0.029 dB | 0.027 dB | 0.033 dB | centre_gain |
+| rejection at 1.25 fc, fc = 90 kHz | >= 14 dB (stretch 20) | 20.46 dB | 20.49 dB | 20.34 dB | rejection |
+| rejection at 0.75 fc, smaller of fc = 90 and 10 kHz | >= 14 dB | 20.02 dB | 20.10 dB | 19.97 dB | centre_gain |
+| centre gain spread, 10 against 90 kHz | <= 1.5 dB | 0.050 dB | 0.040 dB | 0.064 dB | centre_gain |
 | missed cycles of the 50 mV tone after the 40th | 0 | 0 | 0 | 0 | wake |
 | fires during the 20 mV tone | 0 | 0 | 0 | 0 | wake |
 | wakes from reset to the first tone | 0 | 0 | 0 | 0 | wake |
 | phase errors in every receiver run | 0 | 0 | 0 | 0 | rejection, centre_gain, supply, wake |
-| threshold after trim above the quiet output | printed | 34.3 mV (no mismatch); 31.5 to 38.2 mV (samples) | 30.0 to 35.6 mV | 32.3 to 39.9 mV | wake |
-| trimmed at 1.62 V with +18 mV of offset, run at 1.98 V: missed 50 mV cycles, 20 mV fires, wakes | 0, 0, 0 | 0, 0, 0 | | | wake |
-| comparator at the receiver benches' integration: wrong decisions, hysteresis | 0, within +-0.5 mV | 0, 0.5 mV | 0, 0 mV | 0, 0 mV | comparator_step |
+| threshold after trim above the trip point, at the decisions | printed | 31.66 mV (no mismatch); 29.06 to 35.55 mV (samples) | 26.20 to 31.71 mV | 31.95 to 39.36 mV | wake |
+| 50 mV peak from the nearest decision, at the follower output | 22.5 +- 1 deg | 22.23 to 22.29 deg | 22.32 to 22.39 deg | 21.84 to 21.94 deg | wake |
+| trimmed at 1.62 V with +18 mV of offset, run at 1.98 V: missed 50 mV cycles, 20 mV fires, wakes | 0, 0, 0 | 0, 0, 0 | | | wake_cross_supply |
+| comparator at the receiver benches' integration: wrong decisions, hysteresis | 0, within +-0.5 mV | 0, 0 mV | 0, 0 mV | 0, 0 mV | comparator_step |
 | follower phase margin, smaller of both clock states | >= 55 deg | 70.3 deg | 74.3 deg | 66.8 deg | follower_pm |
 | supply current at 1.8 V, 27 C, fc = 90 kHz | <= 85 uA | 22.4 uA | 20.4 uA | 25.6 uA | supply (tt, ss, ff process) |
-| sample / share / read switch at vmid + 76 mV | <= 450 / 500 / 1800 kOhm | 11.6 / 16.2 / 13.3 | 43.7 / 59.6 / 49.3 | 7.2 / 10.2 / 8.4 | path |
-| read-bus capacitance, centre gain G | <= 40 fF, >= 0.93 | 28.3 fF, 0.964 | 31.1 fF, 0.965 | 27.3 fF, 0.961 | path |
+| sample / share / read switch at vmid + 76 mV | <= 450 / 500 / 1800 kOhm | 11.5 / 16.3 / 13.3 | 43.3 / 60.1 / 49.3 | 7.2 / 10.3 / 8.4 | path |
+| read-bus capacitance, centre gain G | <= 40 fF, >= 0.93 | 30.0 fF, 0.963 | 32.9 fF, 0.963 | 29.0 fF, 0.959 | path |
 | DAC tap to vth, settling after 8 codes | <= 2500 kOhm, <= 0.4 mV | 61 kOhm, 0.000 mV | 367 kOhm, 0.001 mV | 26 kOhm, 0.000 mV | dac |
 | clock recovery from all 16 states, walk mismatch | <= 8, 0 | 5, 0 | 5, 0 | 5, 0 | clockgen |
+| path array alone, rejection at 1.25 fc | >= 14 dB | 20.17 dB | 20.22 dB | 20.11 dB | path_array (extracted) |
+| path array alone, 1.25 fc less 0.75 fc rejection | within +-0.5 dB | 0.058 dB | 0.062 dB | 0.094 dB | path_array (extracted) |
+| extracted capacitance from rd to vin | <= 1 fF | 0.61 fF | | | path_array_wiring |
 | loaded Q, model agreement | 15 to 30, <= 1.5 dB | not built | | | signoff/pending |
 
 The wake rows run at every corner with three fixed-seed mismatch samples, and
 once at tt without mismatch; the table gives the worst of each corner. The
-path array alone (`signoff/ow_path_array.toml`, the same CI run, SIGNOFF PASS)
-gives 21.58, 21.57 and 21.58 dB of rejection at tt, ss_cold and ff_hot on its extracted layout.
+path array rows come from `signoff/ow_path_array.toml`, which reads the
+rd-to-vin capacitance once, because the extraction does not change with the
+corner. That CI took 22 min 17 s on eight cores and 123 CPU-minutes of user
+time, about 1 h 3 min on two cores.
 The crossing corners (`make crossings`) and the clock generator's count at
 coarse integration steps (`make steps`) are in `doc/design_notes.rst`; the
 conditions of use (supply steps, a supply change after the trim, a field
