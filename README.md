@@ -76,7 +76,7 @@ Run the main job, one wake record at the typical corner without mismatch
 make wake
 ```
 
-It takes about 15 minutes of one core. The figures are printed at the end, and
+It takes about 8 minutes of one core. The figures are printed at the end, and
 the run's folder is `build/signoff/ortus_wake/spec/wake/tt`.
 
 Pass the tests (measurement tests under pytest, then `signoff run` on every
