@@ -51,6 +51,13 @@ Co-simulation fell behind ngspice
   Fix: the trim logic's outputs follow the clock by 30 ns in simulation, which
   moves no decision.
 
+Shortened supply bench refused its own window
+  Seen: the first run of the supply bench without the trim stopped with "the
+  averaging window ... lies outside the record".
+  Cause: t_stop fell on a clock edge, and the last edge of the window lay a
+  rounding error past the record's end.
+  Fix: the record ends half a period after its last whole period.
+
 Threshold before trim read 89 mV instead of 32 mV
   Cause: at the end of a 20 us reset vmid was still settling with the array's
   18 pF hung on it through the coil.
@@ -418,6 +425,7 @@ b64f21d        37 min 19 s  209      OPEN, PASS  none
 e6dd801        41 min 39 s  233      OPEN, PASS  none
 b32b62c        46 min 34 s  236      OPEN, PASS  pytest and short Magic runs
 087ed5e        22 min 17 s  123      OPEN, PASS  none
+bef829a        19 min 55 s  108      OPEN, PASS  none
 =============  ===========  =======  ==========  ==========================
 
 The first CI failed on centre_gain_match, a measurement fault (0.62, 0.01 and
@@ -442,7 +450,10 @@ iterations in 1.94 and 1.40 million time points. Taking the block benches' run
 times, the pytest run and the builds (about 1,700 and 600 CPU-seconds) out of
 the user time leaves about 1.38 and 0.94 CPU-ms an iteration. 087ed5e took
 7,390 s of user time and 54 s of system time, 123 CPU-minutes, about 1 h 3 min
-on two cores. Four changes made the difference:
+on two cores. The CI of bef829a (the same circuits and benches, documents
+changed) made the same 7.23 million iterations and every figure the same in
+6,472 s, 108 CPU-minutes, the machine's rate moving by 12 %. Four changes made
+the difference:
 
 - The supply bench measures the running core with the code tied, after 80
   periods of reset and one carrier cycle, instead of after the whole trim

@@ -55,7 +55,8 @@ once at tt without mismatch; the table gives the worst of each corner. The
 path array rows come from `signoff/ow_path_array.toml`, which reads the
 rd-to-vin capacitance once, because the extraction does not change with the
 corner. That CI took 22 min 17 s on eight cores and 123 CPU-minutes of user
-time, about 1 h 3 min on two cores.
+time, about 1 h 3 min on two cores; a second one, of bef829a, gave the same
+figures in 19 min 55 s and 108 CPU-minutes.
 The crossing corners (`make crossings`) and the clock generator's count at
 coarse integration steps (`make steps`) are in `doc/design_notes.rst`; the
 conditions of use (supply steps, a supply change after the trim, a field
