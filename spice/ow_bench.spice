@@ -26,9 +26,11 @@ rreset reset rst_n 1k
 
 * Integrate with the trapezoidal rule at trtol 7, KLU, device bypass and a maximum step
 * of tclk/20, at most 200 ns. The counter's weak keepers and 50 fF storage nodes hold their
-* state at this setting. Steps of 450 ns flip them at ff_hot even so, which sets the cap.
+* state at this setting. With truncation control off, steps of 450 ns flipped them at
+* ff_hot and 80 kHz, which sets the cap.
 * Against 0.2 ns references the decisions differ only within 0.6 mV of vth, as at
-* tclk/56 without bypass, at about half the CPU (doc/design_notes.rst).
+* tclk/56 without bypass, at about half the CPU (design notes, Setting against a
+* 0.2 ns reference).
 .param tmax = {min(tclk/20, 200n)}
 .option method=trap trtol=7 reltol=2e-3 vntol=1e-5 bypass=1
 .options klu
