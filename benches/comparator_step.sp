@@ -1,9 +1,8 @@
 ow_comparator decisions at the receiver benches' integration, driven by the follower and the DAC
 .include $ROOT/spice/ow_comparator_bench.spice
 
-* The receiver benches' setting (spice/ow_bench.spice) at 720 kHz
-.option method=trap trtol=7 reltol=2e-3 vntol=1e-5 bypass=1
-.options klu
+* The receiver benches' setting at 720 kHz
+.include $ROOT/spice/ow_integration.spice
 
 .control
 set num_threads=1

@@ -32,5 +32,4 @@ rreset reset rst_n 1k
 * tclk/56 without bypass, at about half the CPU (design notes, Setting against a
 * 0.2 ns reference).
 .param tmax = {min(tclk/20, 200n)}
-.option method=trap trtol=7 reltol=2e-3 vntol=1e-5 bypass=1
-.options klu
+.include $ROOT/spice/ow_integration.spice
