@@ -14,9 +14,11 @@ k and shares that charge with C2 on phase k + 1, so each path obeys
 v2[n] = K1 vin[n] + K2 v2[n-1] with K1 = 1/8 and K2 = 7/8. A tone at fc is DC to
 every path; a tone at fc + df is attenuated by
 K1 / sqrt(1 + K2^2 - 2 K2 cos(2 pi df / fc)), 20.5 dB at df = fc/4. The
-follower reads C2 of path k on phase k, and the comparator decides 2 to 3 ns
-after the falling edge of clk_in, once every read switch is off, and holds its
-decision for a clock period.
+follower reads C2 of path k on phase k. The comparator decides after the
+falling edge of clk_in, once every read switch is off, and holds its decision
+until the next one, a clock period later. Sample ``wake`` just before a falling
+edge of clk_in, not just after it: the strobe passes an RC delay and two
+inverters before the comparator decides.
 
 Power-up sequence
 -----------------

@@ -220,6 +220,14 @@ Strobe rose before the read switch was off
   10 kHz, with a C2 pedestal of -0.21 and -2.98 mV, C1 injection of 0.76 and
   0.69 mV and C2 leakage of -4.99 and -4.93 pA.
 
+The datasheet gave the decision 2 to 3 ns after clk_in fell
+  Cause: 2.2 and 3.0 ns are the strobe's lead over the read switch of path 0
+  at ff_hot (``path_transient``), not a delay from clk_in; the read switch
+  opens after clk_in falls, and the comparator's own delay from strobe to
+  decision (5.6 to 18.0 ns, crossing corners) comes on top.
+  Fix: the datasheet gives no decision time and tells you to sample ``wake``
+  just before a falling edge of clk_in.
+
 Counter fell into three-hot states at ss_cold, 80 kHz
   Seen: the 10 kHz ``centre_gain`` record at ss_cold in the CI run of 8d3b2a9
   had 40 phase errors from its 67th period on.

@@ -31,7 +31,7 @@ KEEPER_W, KEEPER_L = 0.42, 15
 # Latch storage nodes: 50 fF of MIM each, written in about 0.5 ns
 STORE_SIDE = 5
 
-# Strobe delay: 100 kOhm, 50 fF, about 3 ns after the phases fall
+# Strobe delay: 100 kOhm, 50 fF, after the phases fall
 STROBE_LENGTH = 100
 STROBE_SIDE = 5
 
@@ -172,7 +172,7 @@ def build():
     row.inverter("rst_n", "reset", 2 * N_MIN, 2 * P_MIN)
 
     # Delay strobe past the read switches
-    sheet.text("strobe rises about 3 ns after clk falls, once every read switch is off", 0, -560, 0.2)
+    sheet.text("strobe rises after clk falls, once every read switch is off", 0, -560, 0.2)
     row.inverter("clk", "strobe_early")
     row.inverter("strobe_rc", "strobe_n")
     row.inverter("strobe_n", "strobe", N_DRIVE, P_DRIVE)

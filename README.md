@@ -70,6 +70,16 @@ that failed is listed in `signoff/pending`), ngspice 45 with d_cosim, xschem,
 Icarus Verilog 13 and the sky130A PDK under `$PDK_ROOT`. Python packages are
 listed in `requirements.txt`.
 
+`spice/ortus_wake.spice` reaches its wire loads and the trim logic's compiled
+model (`make rtl` builds `build/rtl/ow_trim_cosim.vvp`) through `$ROOT`, which
+`signoff` sets to the project's root in its decks. In a deck of your own, with
+`ROOT` set in the environment, ngspice expands it in `.include` but not inside
+`sim_args`: write your copy's path in place of `$ROOT` in the `d_cosim` model
+line. Otherwise ngspice prints "Unable to open input file", leaves the trim
+logic with no inputs or outputs ("mismatched XSPICE/co-simulator input counts:
+3/0") and still exits with status 0, so code0 to code4, trim and trim_done are
+undriven.
+
 Run the main job, one wake record at the typical corner without mismatch
 (power-up, trim, then the 20 mV and 50 mV tones at fc = 90 kHz):
 
