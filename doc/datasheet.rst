@@ -17,8 +17,7 @@ K1 / sqrt(1 + K2^2 - 2 K2 cos(2 pi df / fc)), 20.5 dB at df = fc/4. The
 follower reads C2 of path k on phase k. The comparator decides after the
 falling edge of clk_in, once every read switch is off, and holds its decision
 until the next one, a clock period later. Sample ``wake`` just before a falling
-edge of clk_in, not just after it: the strobe passes an RC delay and two
-inverters before the comparator decides.
+edge of clk_in, not just after it, while the comparator is still deciding.
 
 Power-up sequence
 -----------------

@@ -434,6 +434,7 @@ e6dd801        41 min 39 s  233      OPEN, PASS  none
 b32b62c        46 min 34 s  236      OPEN, PASS  pytest and short Magic runs
 087ed5e        22 min 17 s  123      OPEN, PASS  none
 bef829a        19 min 55 s  108      OPEN, PASS  none
+f84c0ee        38 min 59 s  200      OPEN, PASS  none (slower host)
 =============  ===========  =======  ==========  ==========================
 
 The first CI failed on centre_gain_match, a measurement fault (0.62, 0.01 and
@@ -451,6 +452,12 @@ On two cores a CI lasts about half as many minutes as it takes CPU-minutes,
 against CI's 120 minutes. Two CIs of one circuit (b64f21d, e6dd801) differ by
 24 CPU-minutes, so compare time points and iterations when the machine's load
 differs.
+
+The CI of f84c0ee ran on a slower host (AMD EPYC, eight cores): its receiver
+benches made the same 7,231,056 iterations as 087ed5e and bef829a and gave the
+same figures, yet the whole CI took 200 CPU-minutes (12,012 s user, 87 s
+system), above the 140 of today's two configurations. cpu_budget is on the
+pending list.
 
 The CIs of b32b62c and 087ed5e were measured the same way, the second alone on
 the machine. Their receiver benches made 9.02 and 7.23 million Newton
