@@ -435,6 +435,7 @@ b32b62c        46 min 34 s  236      OPEN, PASS  pytest and short Magic runs
 087ed5e        22 min 17 s  123      OPEN, PASS  none
 bef829a        19 min 55 s  108      OPEN, PASS  none
 f84c0ee        38 min 59 s  200      OPEN, PASS  none (slower host)
+54f3c50        47 min 22 s  271      OPEN, PASS  none (slower host)
 =============  ===========  =======  ==========  ==========================
 
 The first CI failed on centre_gain_match, a measurement fault (0.62, 0.01 and
@@ -453,11 +454,12 @@ against CI's 120 minutes. Two CIs of one circuit (b64f21d, e6dd801) differ by
 24 CPU-minutes, so compare time points and iterations when the machine's load
 differs.
 
-The CI of f84c0ee ran on a slower host (AMD EPYC, eight cores): its receiver
-benches made the same 7,231,056 iterations as 087ed5e and bef829a and gave the
-same figures, yet the whole CI took 200 CPU-minutes (12,012 s user, 87 s
-system), above the 140 of today's two configurations. cpu_budget is on the
-pending list.
+The CIs of f84c0ee and 54f3c50 ran on a slower host (AMD EPYC, eight cores):
+their receiver benches made the same 7,231,056 iterations as 087ed5e and
+bef829a and gave the same figures, yet the whole CI took 200 and 271
+CPU-minutes (12,012 and 16,240 s user), above the 140 of today's two
+configurations; at 271, two cores would need about 2 h 15 min, past CI's
+120 minutes. cpu_budget is on the pending list.
 
 The CIs of b32b62c and 087ed5e were measured the same way, the second alone on
 the machine. Their receiver benches made 9.02 and 7.23 million Newton

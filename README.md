@@ -56,9 +56,10 @@ path array rows come from `signoff/ow_path_array.toml`, which reads the
 rd-to-vin capacitance once, because the extraction does not change with the
 corner. That CI took 22 min 17 s on eight cores and 123 CPU-minutes of user
 time, about 1 h 3 min on two cores; a second one, of bef829a, gave the same
-figures in 19 min 55 s and 108 CPU-minutes. The CI of f84c0ee, on a slower
-machine, made the same iterations and figures in 38 min 59 s and 200
-CPU-minutes, about 1 h 40 min on two cores.
+figures in 19 min 55 s and 108 CPU-minutes. The CIs of f84c0ee and 54f3c50,
+on a slower machine, made the same iterations and figures in 38 min 59 s and
+47 min 22 s, and 200 and 271 CPU-minutes: about 1 h 40 min and 2 h 15 min on
+two cores.
 The crossing corners (`make crossings`) and the clock generator's count at
 coarse integration steps (`make steps`) are in `doc/design_notes.rst`; the
 conditions of use (supply steps, a supply change after the trim, a field
